@@ -3,18 +3,9 @@
 .subckt sicrx rf tx clk2x rst_n ibias ci0 ci1 ci2 ci3 ci4 si cq0 cq1 cq2 cq3 cq4 sq half cmp_clk
 + out_ip out_in out_qp out_qn cmp_i cmp_q lo_tx clk_cal vref vdd vss
 
-* LO
-xlo clk2x rst_n lo0 lo1 lo2 lo3 lo_tx clk_cal vdd vss lo_gen
-
-* receive mixer and canceller share the phases and the summing nodes
-xrx rf lo0 lo1 lo2 lo3 vg_ip vg_in vg_qp vg_qn vref vss rx_mixer
-xcn tx lo0 lo1 lo2 lo3 bci0 bci1 bci2 bci3 bci4 bsi bcq0 bcq1 bcq2 bcq3 bcq4 bsq bhalf
-+ vg_ip vg_in vg_qp vg_qn vref vdd vss canceller
-
-* TIAs and their reference
-xvr ibias bias_i bias_q vref vdd vss vref_gen
-xti vg_ip vg_in out_ip out_in vref bias_i vdd vss tia
-xtq vg_qp vg_qn out_qp out_qn vref bias_q vdd vss tia
+* analog core, canceller outputs straight onto the summing nodes
+xcore rf tx clk2x rst_n ibias bci0 bci1 bci2 bci3 bci4 bsi bcq0 bcq1 bcq2 bcq3 bcq4 bsq bhalf
++ out_ip out_in out_qp out_qn vg_ip vg_in vg_qp vg_qn vg_ip vg_in vg_qp vg_qn lo_tx clk_cal vref vdd vss sicrx_core
 
 * comparators, wired so that dec = 1 when the residue lies along a positive code
 xki out_in out_ip bclk cmp_i vdd vss comparator
@@ -37,6 +28,33 @@ xqs sq vss vss vdd vdd bsq sky130_fd_sc_hd__buf_2
 xbh half vss vss vdd vdd bhalf sky130_fd_sc_hd__buf_2
 xbk cmp_clk vss vss vdd vdd bclk sky130_fd_sc_hd__buf_2
 
+* comparator inputs, about 150 um from the TIA outputs
+cwo0 out_ip vss 30f
+cwo1 out_in vss 30f
+cwo2 out_qp vss 30f
+cwo3 out_qn vss 30f
+
+.ends sicrx
+
+* LO, both mixers, TIAs and reference
+* The canceller's outputs (cn_*) are ports of their own, so that a bench can sense its charge;
+* in the chip they are the summing nodes.
+.subckt sicrx_core rf tx clk2x rst_n ibias ci0 ci1 ci2 ci3 ci4 si cq0 cq1 cq2 cq3 cq4 sq half
++ out_ip out_in out_qp out_qn cn_ip cn_in cn_qp cn_qn vg_ip vg_in vg_qp vg_qn lo_tx clk_cal vref vdd vss
+
+* LO
+xlo clk2x rst_n lo0 lo1 lo2 lo3 lo_tx clk_cal vdd vss lo_gen
+
+* receive mixer and canceller share the phases and the summing nodes
+xrx rf lo0 lo1 lo2 lo3 vg_ip vg_in vg_qp vg_qn vref vss rx_mixer
+xcn tx lo0 lo1 lo2 lo3 ci0 ci1 ci2 ci3 ci4 si cq0 cq1 cq2 cq3 cq4 sq half
++ cn_ip cn_in cn_qp cn_qn vref vdd vss canceller
+
+* TIAs and their reference
+xvr ibias bias_i bias_q vref vdd vss vref_gen
+xti vg_ip vg_in out_ip out_in vref bias_i vdd vss tia
+xtq vg_qp vg_qn out_qp out_qn vref bias_q vdd vss tia
+
 * wire estimates until the core is drawn
 * LO phases run about 400 um across both mixers on metal 2
 cw0 lo0 vss 80f
@@ -48,10 +66,4 @@ cwg0 vg_ip vss 40f
 cwg1 vg_qp vss 40f
 cwg2 vg_in vss 40f
 cwg3 vg_qn vss 40f
-* baseband outputs to the comparators, about 150 um
-cwo0 out_ip vss 30f
-cwo1 out_in vss 30f
-cwo2 out_qp vss 30f
-cwo3 out_qn vss 30f
-
-.ends sicrx
+.ends sicrx_core

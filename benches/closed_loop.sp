@@ -1,4 +1,4 @@
-* sicrx closed-loop calibration from a supply ramp
+* sicrx closed-loop calibration from a checked operating point
 .include $ROOT/spice/sicrx.spice
 
 * bypass skips devices whose terminals did not move; it cuts the run by about a third.
@@ -10,55 +10,71 @@
 * replica +6 dBm available from 50 ohm, leak -10 dBm + 20 log10(range)
 .param arep={sqrt(8*50*4e-3)} aleak={range*sqrt(8*50*1e-4)}
 
-* supply ramp and reset
-vdd vdd 0 pwl(0 0 20n {vdd})
-vmid mid 0 {vdd/2}
+* schedule, from the operating point at time zero
+* The code-zero vector is taken with the leak 10 dB low and scaled, because the full-level one
+* clips the TIA at ss_cold; the full-level one is taken too, in the FSM's start wait, to show the scaling.
+.param t_on=130n t_full=260n t_off=1570n t_stop=1700n
+
+* supply and reset
+vdd vdd 0 {vdd}
 iref vdd ibias 20u
-vrst rst_src 0 pwl(0 0 30n 0 30.1n {vdd})
+vrst rst_src 0 pwl(0 0 2n 0 2.1n {vdd})
 rrst rst_src rst_n 1k
 crst rst_n 0 5f
 
 * clk2x, 800 MHz through 50 ohm
-vck ck_src 0 pulse(0 {vdd} 25n 50p 50p 575p 1.25n)
+vck ck_src 0 pulse(0 {vdd} 3n 50p 50p 575p 1.25n)
 rck ck_src clk2x 50
 
-* The off-chip coupling capacitors would take 20 us to charge through the 20 kohm port bias, so the
-* sources and the termination return to a copy of vref instead, as if they had settled.
-bac ac_ref 0 v = v(vref)
-
-* carrier phase from the loaded lo_tx pin
-* Two track-and-hold stages sample cos and sin of 2 pi f t at each rising edge of lo_tx (half supply),
-* so the held pair is the phase of that edge; the carrier peaks T/8 after it, at the centre of the
-* lo_tx window. One run serves, because the co-simulated FSM cannot be run twice in one deck.
+* carrier phase from the centre of the loaded lo_tx pulse
+* Track-and-hold pairs sample cos and sin of 2 pi f t at lo_tx's rising and at its falling
+* half-supply crossing; their sum points at the pulse centre. One run serves, because the
+* co-simulated FSM cannot be run twice in one deck.
 bcos ph_c 0 v = cos(2*pi*flo*time)
 bsin ph_s 0 v = sin(2*pi*flo*time)
 blow lo_low 0 v = {vdd} - v(lo_tx)
-sac ph_c hc_a lo_low 0 track
-sas ph_s hs_a lo_low 0 track
-cac hc_a 0 1p
-cas hs_a 0 1p
-sbc hc_a hc_b lo_tx 0 track
-sbs hs_a hs_b lo_tx 0 track
-cbc hc_b 0 1p
-cbs hs_b 0 1p
+sra ph_c rc_a lo_low 0 track
+srb ph_s rs_a lo_low 0 track
+crca rc_a 0 1p
+crsa rs_a 0 1p
+src rc_a rc_b lo_tx 0 track
+srs rs_a rs_b lo_tx 0 track
+crcb rc_b 0 1p
+crsb rs_b 0 1p
+sfa ph_c fc_a lo_tx 0 track
+sfb ph_s fs_a lo_tx 0 track
+cfca fc_a 0 1p
+cfsa fs_a 0 1p
+sfc fc_a fc_b lo_low 0 track
+sfs fs_a fs_b lo_low 0 track
+cfcb fc_b 0 1p
+cfsb fs_b 0 1p
 .model track sw vt={vdd/2} vh=0.01 ron=1 roff=1e12
+bhc hc 0 v = (v(rc_b) + v(fc_b))/sqrt((v(rc_b) + v(fc_b))^2 + (v(rs_b) + v(fs_b))^2 + 1e-9)
+bhs hs 0 v = (v(rs_b) + v(fs_b))/sqrt((v(rc_b) + v(fc_b))^2 + (v(rs_b) + v(fs_b))^2 + 1e-9)
 
-* transmitter, on from 450 ns once vref and the TIAs have settled, to 3680 ns, 10 ns ramps
-ven en 0 pwl(0 0 450n 0 460n 1 3680n 1 3690n 0)
-* sin(w (t - t_edge) + pi/4), expanded with the held cos and sin of w t_edge
-bcar carrier 0 v = sin(2*pi*flo*time + pi/4)*v(hc_b) - cos(2*pi*flo*time + pi/4)*v(hs_b)
-bcarq carrier_q 0 v = cos(2*pi*flo*time + pi/4)*v(hc_b) + sin(2*pi*flo*time + pi/4)*v(hs_b)
-btx tx_src ac_ref v = v(en)*arep*v(carrier)
-rtxs tx_src tx 50
-rtxt tx ac_ref 50
-blk lk_src ac_ref v = v(en)*aleak*(v(carrier)*cos(theta*pi/180) + v(carrier_q)*sin(theta*pi/180))
-rlks lk_src rf 50
+* transmitter: the carrier peaks at the lo_tx centre, the leak leads it by theta
+* en switches the transmitter, lvl drops the leak 10 dB until t_full; 10 ns ramps
+ven en 0 pwl(0 0 {t_on} 0 {t_on+10n} 1 {t_off} 1 {t_off+10n} 0)
+vlvl lvl 0 pwl(0 0.316228 {t_full} 0.316228 {t_full+10n} 1)
+bcar carrier 0 v = cos(2*pi*flo*time)*v(hc) + sin(2*pi*flo*time)*v(hs)
+bcarq carrier_q 0 v = cos(2*pi*flo*time)*v(hs) - sin(2*pi*flo*time)*v(hc)
+btx tx_src 0 v = v(en)*arep*v(carrier)
+blk lk_src 0 v = v(en)*v(lvl)*aleak*(v(carrier)*cos(theta*pi/180) + v(carrier_q)*sin(theta*pi/180))
+
+* ports, coupled by 100 pF that the operating point leaves at its settled voltage
+* The replica's 50 ohm termination sits on the source side, as the radio's coupler is terminated off chip.
+rlks lk_src rf_ac 50
+crf rf_ac rf 100p
+rtxs tx_src tx_ac 50
+rtxt tx_ac 0 50
+ctx tx_ac tx 100p
 
 * radio's LO input on lo_tx, about 100 um of wire and a buffer
 clotx lo_tx 0 100f
 
-* calibration enable with the transmitter; the FSM's 0.5 us start wait holds code zero meanwhile
-vcal cal_src 0 pwl(0 0 450n 0 450.1n {vdd})
+* calibration enable as the leak reaches full level
+vcal cal_src 0 pwl(0 0 {t_full} 0 {t_full+0.1n} {vdd})
 rcal cal_src cal_en 1k
 ccal cal_en 0 5f
 
@@ -78,21 +94,16 @@ xdut rf tx clk2x rst_n ibias ci0 ci1 ci2 ci3 ci4 si cq0 cq1 cq2 cq3 cq4 sq half 
 
 .control
 set num_threads=1
-save v(out_ip) v(out_in) v(out_qp) v(out_qn) v(vref) v(en) v(cal_en) v(done) v(busy) v(fail) v(half)
+save v(out_ip) v(out_in) v(out_qp) v(out_qn) v(vref) v(en) v(lvl) v(cal_en) v(done) v(busy) v(fail) v(half)
 + v(sat_i) v(sat_q) v(si) v(ci4) v(ci3) v(ci2) v(ci1) v(ci0) v(sq) v(cq4) v(cq3) v(cq2) v(cq1) v(cq0) i(vdd)
-+ v(lo_tx) v(xdut.lo0) v(mid)
-tran 50p 3812n
-
-* skew of the loaded lo_tx pin against lo0 at the switches
-meas tran t_lotx when v(lo_tx)=v(mid) rise=1 from=400n
-meas tran t_lo0 when v(xdut.lo0)=v(mid) rise=1 from=400n
-let lo_tx_skew_ps = (t_lotx - t_lo0)*1e12
-print lo_tx_skew_ps
++ v(lo_tx) v(xdut.xcore.lo0)
+tran 50p {t_stop}
 
 set wr_singlescale
 set wr_vecnames
-wrdata closed_loop.dat v(out_ip) v(out_in) v(out_qp) v(out_qn) v(vref) v(en) v(cal_en) v(done) v(busy) v(fail) v(half)
+wrdata closed_loop.dat v(out_ip) v(out_in) v(out_qp) v(out_qn) v(vref) v(en) v(lvl) v(cal_en) v(done) v(busy) v(fail) v(half)
 + v(sat_i) v(sat_q) v(si) v(ci4) v(ci3) v(ci2) v(ci1) v(ci0) v(sq) v(cq4) v(cq3) v(cq2) v(cq1) v(cq0) i(vdd)
++ v(lo_tx) v(xdut.xcore.lo0)
 rusage totcputime
 .endc
 .end

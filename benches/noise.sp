@@ -14,6 +14,9 @@ vdd vdd 0 {vdd}
 iref vdd ibias 20u
 
 * 50 ohm source and the replica port's termination, both returned to a copy of vref
+* In the switching circuit vref's noise is common to all four paths and cancels at the differential
+* output. A frozen phase connects one path alone to the port, so a source returned to ground would
+* turn that noise into a differential input (8 dB more NF at tt); the copy keeps it common.
 bac ac_ref 0 v = v(vref)
 vsrc src ac_ref dc 0 ac 1
 rs src rf 50

@@ -37,21 +37,24 @@ isn 0 inqn dc 0 ac 0
 clq oq 0 70f
 clqn oqn 0 70f
 
-* Mixer source network on every summing node
-rbi ini mi 800
-cbi mi 0 20p
-rvi mi vref 267
-rbin inin min 800
-cbin min 0 20p
-rvin min vref 267
-rbq inq mq 800
-cbq mq 0 20p
-rvq mq vref 267
-rbqn inqn mqn 800
-cbqn mqn 0 20p
-rvqn mqn vref 267
+* Receive network on every summing node
+* Rser, Rsh and Cbb are the receive path's own devices (spice/rx_mixer.spice). The duty-cycled port
+* path appears at each baseband node as 4.28 (Rs + Ron) to ground: here the path's switch held on
+* in series with 247 ohm, which adds the remaining 3.28 Ron of about 10 ohm to 4.28 x 50 ohm.
+.subckt rx_network vg vref
+xrser bb vg 0 sky130_fd_pr__res_high_po w=2.85 l=3.127
+xrsh bb vref 0 sky130_fd_pr__res_high_po w=5.73 l=4.587
+xcbb bb 0 sky130_fd_pr__cap_mim_m3_1 w=99.85 l=99.85
+xsw bb on port 0 sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12 ad=8.7 as=8.7 pd=77 ps=77
+von on 0 {vdd}
+rport port vref 247
+.ends rx_network
+xnet_i ini vref rx_network
+xnet_in inin vref rx_network
+xnet_q inq vref rx_network
+xnet_qn inqn vref rx_network
 
-* Canceller banks at full code
+* Canceller banks at full code, a switched-capacitor load of 1 / (2 f_LO 31 Cu)
 rci ini vref 350
 rcin inin vref 350
 rcq inq vref 350

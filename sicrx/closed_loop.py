@@ -1,56 +1,92 @@
 """Figures of the closed-loop calibration run."""
 
+import math
 import os
 import sys
 
 import numpy as np
 
+from sicrx.operating import check_operating_point
 from sicrx.waves import (F_LO, MeasurementError, cancellation_db, code_value, cycles_window,
                          differential_vector, first_rise, read_wrdata, run_post, window_mean)
 
 SETTLE = 80e-9
 GUARD = 1e-9
+# end of the full-level code-zero window, inside the FSM's start wait
+START_WAIT_WINDOW_END = 150e-9
+# the leak runs 10 dB low until it steps to full level with the enable
+LOW_LEVEL = 10 ** (-10 / 20)
 CODE_I = ["v(si)", "v(ci4)", "v(ci3)", "v(ci2)", "v(ci1)", "v(ci0)"]
 CODE_Q = ["v(sq)", "v(cq4)", "v(cq3)", "v(cq2)", "v(cq1)", "v(cq0)"]
 
 
 def schedule(waves, supply):
-    """Event times of the run: transmitter on and off, enable and done."""
+    """Event times of the run: transmitter on, leak at full level, enable, done, transmitter off."""
     time = waves["time"]
     enable = waves["v(en)"]
     tx_on = first_rise(time, enable, 0.5)
+    full = first_rise(time, waves["v(lvl)"], 0.5 * (1 + LOW_LEVEL), after=tx_on)
     tx_off = first_rise(time, -enable, -0.5, after=tx_on)
     cal_en = first_rise(time, waves["v(cal_en)"], supply / 2)
     done = first_rise(time, waves["v(done)"], supply / 2, after=cal_en)
-    if not (tx_on < done < tx_off and cal_en < done):
-        raise MeasurementError("events out of order: transmitter on, enable, done, transmitter off")
-    return tx_on, tx_off, cal_en, done
+    if not (tx_on < full <= cal_en + SETTLE < done < tx_off):
+        raise MeasurementError("events out of order: transmitter on, full level and enable, done, transmitter off")
+    return tx_on, full, cal_en, done, tx_off
+
+
+def pulse_centre(time, value, threshold, after):
+    """Midpoint of the first pulse above threshold that starts after a given time."""
+    rise = first_rise(time, value, threshold, after=after)
+    fall = first_rise(time, -value, -threshold, after=rise)
+    return 0.5 * (rise + fall)
+
+
+def lo_tx_offset_deg(waves, supply, after):
+    """lo_tx's pulse centre against lo0's window centre at the switches, in degrees of the LO."""
+    time = waves["time"]
+    tx = pulse_centre(time, waves["v(lo_tx)"], supply / 2, after)
+    lo0 = pulse_centre(time, waves["v(xdut.xcore.lo0)"], supply / 2, tx - 0.5 / F_LO)
+    return 360 * F_LO * (tx - lo0)
+
+
+def operating_point(waves):
+    """vref and the output common modes at time zero, checked against their windows."""
+    vref = waves["v(vref)"][0]
+    common_modes = {
+        "out_i": 0.5 * (waves["v(out_ip)"][0] + waves["v(out_in)"][0]),
+        "out_q": 0.5 * (waves["v(out_qp)"][0] + waves["v(out_qn)"][0]),
+    }
+    check_operating_point(vref, common_modes)
+    return vref, common_modes
 
 
 def measure(waves, supply):
     """All figures of one run, as a dict."""
     time = waves["time"]
-    tx_on, tx_off, cal_en, done = schedule(waves, supply)
+    vref_op, common_modes = operating_point(waves)
+    tx_on, full, cal_en, done, tx_off = schedule(waves, supply)
 
-    # the code-zero vector is taken in the FSM's start wait, so the codes must still be zero there
     windows = {
         "off0": cycles_window(tx_on - GUARD),
-        "on0": cycles_window(tx_on + SETTLE + 16 / F_LO),
+        "low0": cycles_window(full - GUARD),
+        "on0": cycles_window(cal_en + START_WAIT_WINDOW_END),
         "onc": cycles_window(tx_off - GUARD),
         "offc": cycles_window(time[-1]),
     }
-    settled_after = {"on0": tx_on, "onc": done, "offc": tx_off}
+    settled_after = {"off0": 0.0, "low0": tx_on, "on0": full, "onc": done, "offc": tx_off}
     for name, event in settled_after.items():
         if windows[name][0] < event + SETTLE:
             raise MeasurementError(f"window {name} starts {1e9 * (windows[name][0] - event):.0f} ns after its event")
 
-    for name in ("off0", "on0"):
+    # the code-zero vectors are taken with the codes still at zero
+    for name in ("off0", "low0", "on0"):
         before = np.searchsorted(time, windows[name][1])
         if any(waves[bit][before] > supply / 2 for bit in CODE_I + CODE_Q + ["v(half)"]):
             raise MeasurementError(f"the code is not zero at the end of window {name}")
 
     vectors = {name: differential_vector(waves, *window) for name, window in windows.items()}
-    zero = vectors["on0"] - vectors["off0"]
+    zero = (vectors["low0"] - vectors["off0"]) / LOW_LEVEL
+    zero_full = vectors["on0"] - vectors["off0"]
     calibrated = vectors["onc"] - vectors["offc"]
 
     end = np.searchsorted(time, windows["onc"][1]) - 1
@@ -64,13 +100,19 @@ def measure(waves, supply):
     return {
         "cancel_db": cancellation_db(zero, calibrated),
         "vector_zero_mv": 1e3 * abs(zero),
+        "zero_scaling_db": 20 * math.log10(abs(zero_full) / abs(zero)),
         "residue_mv": 1e3 * abs(calibrated),
         "code_i": code_i,
         "code_q": code_q,
         "cal_time_us": 1e6 * (done - cal_en),
         "fail": float(waves["v(fail)"][end] > supply / 2),
+        "vref_op_mv": 1e3 * vref_op,
+        "cm_op_i_mv": 1e3 * common_modes["out_i"],
+        "cm_op_q_mv": 1e3 * common_modes["out_q"],
+        "vref_mean_mv": 1e3 * window_mean(time, waves["v(vref)"], *windows["onc"]),
         "vref_ripple_mv": 1e3 * (vref.max() - vref.min()),
         "power_mw": -1e3 * current * supply,
+        "lotx_offset_deg": lo_tx_offset_deg(waves, supply, windows["onc"][0]),
     }
 
 

@@ -6,10 +6,11 @@ import sys
 
 import numpy as np
 
+from sicrx.operating import check_operating_point
 from sicrx.waves import MeasurementError, read_wrdata, run_post, window_integral
 
 OFFSET = 2e6
-START = 450e-9
+START = 80e-9
 R_SOURCE = 50.0
 
 
@@ -24,6 +25,10 @@ def phasor(time, value, frequency, start, stop):
 def measure(waves, f_lo):
     """Conversion gain and S11 in dB."""
     time = waves["time"]
+    check_operating_point(waves["v(vref)"][0], {
+        "out_i": 0.5 * (waves["v(out_ip)"][0] + waves["v(out_in)"][0]),
+        "out_q": 0.5 * (waves["v(out_qp)"][0] + waves["v(out_qn)"][0]),
+    })
     stop = START + 1 / OFFSET
     rf_frequency = f_lo + OFFSET
     voltage = phasor(time, waves["v(rf)"], rf_frequency, START, stop)

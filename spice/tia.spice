@@ -5,23 +5,23 @@
 
 * Bias from the 20 uA reference
 xnbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1 $ unit 20 uA sink, long for matching
-xnpbias pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=10 $ ten units feed the PMOS diode, so 200 uA charges the mirror gates on pbias at power-up
-xppbias pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=10 $ ten 20 uA units, same gate voltage as one
+xnpbias pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=10 mult=10 $ ten units feed the PMOS diode, so 200 uA charges the mirror gates on pbias at power-up
+xppbias pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=10 mult=10 $ ten 20 uA units, same gate voltage as one
 
 * Input stage
-xptail tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=34 $ about 700 uA tail, sets gm of the pair
-xpin1 d1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 m=10 $ 500 um2 for 0.4 mV offset, near weak inversion for noise
-xpin2 d2 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 m=10 $ matches xpin1
-xnld1 d1 ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=11 $ fixed 220 uA of the load, long to keep its noise low
-xnld2 d2 ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=11 $ matches xnld1
-xncm1 d1 cmctl vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=6 $ 120 uA under common-mode control, range covers the tail spread
-xncm2 d2 cmctl vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=6 $ matches xncm1
+xptail tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=34 mult=34 $ about 700 uA tail, sets gm of the pair
+xpin1 d1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 m=10 mult=10 $ 500 um2 for 0.4 mV offset, near weak inversion for noise
+xpin2 d2 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 m=10 mult=10 $ matches xpin1
+xnld1 d1 ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=11 mult=11 $ fixed 220 uA of the load, long to keep its noise low
+xnld2 d2 ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=11 mult=11 $ matches xnld1
+xncm1 d1 cmctl vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=6 mult=6 $ 120 uA under common-mode control, range covers the tail spread
+xncm2 d2 cmctl vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=6 mult=6 $ matches xncm1
 
 * Output stage
-xpsrc1 outn pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=25 $ about 550 uA, covers Rf current at full swing
-xpsrc2 outp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=25 $ matches xpsrc1
-xnout1 outn d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.3 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8 $ 7 mS puts the second pole far above the loop crossovers, low threshold leaves the pair headroom
-xnout2 outp d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.3 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8 $ matches xnout1
+xpsrc1 outn pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=25 mult=25 $ about 550 uA, covers Rf current at full swing
+xpsrc2 outp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=25 mult=25 $ matches xpsrc1
+xnout1 outn d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.3 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8 mult=8 $ 7 mS puts the second pole far above the loop crossovers, low threshold leaves the pair headroom
+xnout2 outp d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.3 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8 mult=8 $ matches xnout1
 
 * Miller compensation
 xrz1 d1 z1 vss sky130_fd_pr__res_high_po_1p41 w=1.41 l=2 $ nulling resistor, zero into the left half plane
@@ -38,7 +38,7 @@ xcst2 fbn cms sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ matches xcst1
 xcsb cms vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ with the sense gate, same ratio as the resistors
 
 * Common-mode amplifier
-xpctail ctail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=2 $ 40 uA
+xpctail ctail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=2 mult=2 $ 40 uA
 xpcs cmctl cms ctail ctail sky130_fd_pr__pfet_01v8_lvt w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 m=1 $ sets the CM crossover near 55 MHz, well below the second pole
 xpcr dc2 cmref ctail ctail sky130_fd_pr__pfet_01v8_lvt w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 m=1 $ matches xpcs
 

@@ -1,20 +1,28 @@
 import numpy as np
 import pytest
 
-from sicrx.closed_loop import CODE_I, CODE_Q, measure
+from sicrx.closed_loop import CODE_I, CODE_Q, LOW_LEVEL, measure
 from sicrx.waves import MeasurementError
 
 SUPPLY = 1.8
+T_ON, T_FULL, T_DONE, T_OFF, T_STOP = 130e-9, 260e-9, 1430e-9, 1570e-9, 1700e-9
 
 
-def run(zero, calibrated, code_i=(1, 1, 0, 0, 0, 1), code_q=(0, 0, 1, 1, 0, 0), ripple=(0.44, 0.46)):
-    """Synthetic run: transmitter and enable on at 300 ns, done at 3300 ns, off at 3480 ns."""
-    time = np.arange(0, 3615e-9, 0.25e-9)
-    on = (time >= 300e-9) & (time < 3480e-9)
-    calibrating = time >= 3300e-9
+def run(zero, calibrated, code_i=(1, 1, 0, 0, 0, 1), code_q=(0, 0, 1, 1, 0, 0), ripple=(0.44, 0.46),
+        clip=1.0, lo_tx_lead=0.0):
+    """Synthetic run: transmitter on at 130 ns with the leak 10 dB low, full level and enable at
+    260 ns, done at 1430 ns, transmitter off at 1570 ns.  clip scales the full-level code-zero vector."""
+    time = np.arange(0, T_STOP, 0.125e-9)
+    on = (time >= T_ON) & (time < T_OFF)
+    full = time >= T_FULL
+    calibrating = time >= T_DONE
+    level = np.where(full, 1.0, LOW_LEVEL)
     offset = complex(0.02, -0.01)
-    vector = np.where(on, np.where(calibrating, calibrated, zero), 0) + offset
+    vector = np.where(on, np.where(calibrating, calibrated, zero * level * np.where(full, clip, 1.0)), 0) + offset
     carrier = 0.05 * np.sin(2 * np.pi * 400e6 * time)
+    phase = (time * 400e6) % 1.0
+    lo0 = np.where(phase < 0.25, SUPPLY, 0.0)
+    lo_tx = np.where(((time + lo_tx_lead) * 400e6) % 1.0 < 0.25, SUPPLY, 0.0)
     waves = {
         "time": time,
         "v(out_ip)": 0.8 + vector.real / 2 + carrier,
@@ -22,14 +30,17 @@ def run(zero, calibrated, code_i=(1, 1, 0, 0, 0, 1), code_q=(0, 0, 1, 1, 0, 0), 
         "v(out_qp)": 0.8 + vector.imag / 2,
         "v(out_qn)": 0.8 - vector.imag / 2,
         "v(en)": on.astype(float),
-        "v(cal_en)": np.where(time >= 300e-9, SUPPLY, 0.0),
+        "v(lvl)": level,
+        "v(cal_en)": np.where(full, SUPPLY, 0.0),
         "v(done)": np.where(calibrating, SUPPLY, 0.0),
         "v(fail)": np.zeros_like(time),
         "v(half)": np.zeros_like(time),
         "v(vref)": np.where(np.arange(len(time)) % 2 == 0, *ripple),
         "i(vdd)": np.full_like(time, -10e-3),
+        "v(lo_tx)": lo_tx,
+        "v(xdut.xcore.lo0)": lo0,
     }
-    searching = time >= 900e-9
+    searching = time >= 480e-9
     for name, bit in zip(CODE_I, code_i):
         waves[name] = np.where(searching, SUPPLY * bit, 0.0)
     for name, bit in zip(CODE_Q, code_q):
@@ -49,19 +60,35 @@ def test_offsets_are_removed_with_the_transmitter_off_runs():
     assert figures["cancel_db"] == pytest.approx(20.0, abs=0.01)
 
 
+def test_code_zero_vector_is_the_low_level_one_scaled():
+    clipped = measure(run(complex(0.6, 0.6), complex(0.006, 0.0), clip=0.8), SUPPLY)
+    assert clipped["vector_zero_mv"] == pytest.approx(1e3 * abs(complex(0.6, 0.6)), rel=1e-3)
+    assert clipped["zero_scaling_db"] == pytest.approx(20 * np.log10(0.8), abs=0.01)
+    linear = measure(run(complex(0.6, 0.6), complex(0.006, 0.0)), SUPPLY)
+    assert linear["zero_scaling_db"] == pytest.approx(0.0, abs=0.01)
+
+
 def test_codes_sign_and_magnitude():
     figures = measure(run(1, 0.1), SUPPLY)
     assert figures["code_i"] == -17
     assert figures["code_q"] == 12
 
 
-def test_ripple_and_time():
+def test_ripple_time_and_power():
     low_first = measure(run(1, 0.1, ripple=(0.44, 0.46)), SUPPLY)
     high_first = measure(run(1, 0.1, ripple=(0.46, 0.44)), SUPPLY)
     assert low_first["vref_ripple_mv"] == pytest.approx(20.0)
     assert high_first["vref_ripple_mv"] == pytest.approx(20.0)
-    assert low_first["cal_time_us"] == pytest.approx(3.0, abs=0.001)
+    assert low_first["vref_mean_mv"] == pytest.approx(450.0, abs=0.1)
+    assert low_first["cal_time_us"] == pytest.approx(1.17, abs=0.001)
     assert low_first["power_mw"] == pytest.approx(18.0)
+
+
+def test_lo_tx_offset_sign():
+    # lo_tx 250 ps early is 36 degrees ahead, reported as negative
+    figures = measure(run(1, 0.1, lo_tx_lead=250e-12), SUPPLY)
+    assert figures["lotx_offset_deg"] == pytest.approx(-36.0, abs=0.1)
+    assert measure(run(1, 0.1), SUPPLY)["lotx_offset_deg"] == pytest.approx(0.0, abs=0.1)
 
 
 def test_done_missing_fails():
@@ -74,5 +101,12 @@ def test_done_missing_fails():
 def test_code_must_be_zero_in_the_code_zero_window():
     waves = run(1, 0.1)
     waves["v(ci0)"][:] = SUPPLY
+    with pytest.raises(MeasurementError):
+        measure(waves, SUPPLY)
+
+
+def test_operating_point_outside_its_window_fails():
+    waves = run(1, 0.1)
+    waves["v(vref)"][0] = 0.2
     with pytest.raises(MeasurementError):
         measure(waves, SUPPLY)

@@ -22,6 +22,7 @@ def tone_run(impedance=75.0, gain=10.0, current_sign=1.0):
         "v(out_in)": 0.8 - baseband / 2,
         "v(out_qp)": 0.8 + 0 * time,
         "v(out_qn)": 0.8 + 0 * time,
+        "v(vref)": 0.45 + 0 * time,
     }
 
 
@@ -39,5 +40,12 @@ def test_current_sign_matters():
 def test_short_run_fails():
     waves = tone_run()
     waves = {name: value[:2000] for name, value in waves.items()}
+    with pytest.raises(MeasurementError):
+        measure(waves, F_LO)
+
+
+def test_operating_point_outside_its_window_fails():
+    waves = tone_run()
+    waves["v(out_ip)"] = waves["v(out_ip)"] + 0.5
     with pytest.raises(MeasurementError):
         measure(waves, F_LO)

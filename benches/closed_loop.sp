@@ -14,6 +14,7 @@
 * The code-zero vector is taken with the leak 10 dB low and scaled, because the full-level one
 * clips the TIA at ss_cold; the full-level one is taken too, in the FSM's start wait, to show the scaling.
 .param t_on=130n t_full=260n t_off=1570n t_stop=1700n
+.csparam t_stop={t_stop}
 
 * supply and reset
 vdd vdd 0 {vdd}
@@ -97,7 +98,7 @@ set num_threads=1
 save v(out_ip) v(out_in) v(out_qp) v(out_qn) v(vref) v(en) v(lvl) v(cal_en) v(done) v(busy) v(fail) v(half)
 + v(sat_i) v(sat_q) v(si) v(ci4) v(ci3) v(ci2) v(ci1) v(ci0) v(sq) v(cq4) v(cq3) v(cq2) v(cq1) v(cq0) i(vdd)
 + v(lo_tx) v(xdut.xcore.lo0)
-tran 50p {t_stop}
+tran 50p $&t_stop
 
 set wr_singlescale
 set wr_vecnames

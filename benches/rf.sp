@@ -8,7 +8,8 @@
 * -40 dBm available from 50 ohm
 .param atone={sqrt(8*50*1e-7)}
 * one 2 MHz period, after the LO has run for 80 ns from the operating point
-.param t_start=80n t_stop={80n + 1/fif}
+.param t_stop={80n + 1/fif}
+.csparam t_stop={t_stop}
 
 * supply and reset
 vdd vdd 0 {vdd}
@@ -42,7 +43,7 @@ xdut rf tx clk2x rst_n ibias code0 code0 code0 code0 code0 code0 code0 code0 cod
 .control
 set num_threads=1
 save v(rf) i(vsense) v(out_ip) v(out_in) v(out_qp) v(out_qn) v(vref)
-tran 50p {t_stop}
+tran 50p $&t_stop
 set wr_singlescale
 set wr_vecnames
 wrdata rf.dat v(rf) i(vsense) v(out_ip) v(out_in) v(out_qp) v(out_qn) v(vref)

@@ -49,6 +49,29 @@ def lo_tx_offset_deg(waves, supply, after):
     return 360 * F_LO * (tx - lo0)
 
 
+def step_settle_ns(waves, supply, cal_en):
+    """Time from the I axis's first trial (code 0 to the MSB) until the output stays within a quarter
+    LSB of the level that it holds just before the next trial."""
+    time = waves["time"]
+    first = first_rise(time, waves["v(ci4)"], supply / 2, after=cal_en)
+    bits = CODE_I + ["v(half)"]
+    levels = np.array([waves[name] > supply / 2 for name in bits])
+    after = np.nonzero((time > first + 1e-9) & np.any(levels != levels[:, [np.searchsorted(time, first + 1e-9)]], axis=0))[0]
+    if len(after) == 0:
+        raise MeasurementError("no second trial after the first")
+    second = time[after[0]]
+    output = waves["v(out_ip)"] - waves["v(out_in)"]
+    before = output[np.searchsorted(time, first) - 1]
+    final = window_mean(time, output, second - 4 / F_LO, second)
+    # the MSB trial moves the output by 15.5 LSB, so a quarter LSB is 1/62 of the step
+    band = abs(final - before) / 62
+    span = (time >= first) & (time < second)
+    outside = np.nonzero(span & (np.abs(output - final) > band))[0]
+    if len(outside) == 0:
+        return 0.0
+    return 1e9 * (time[outside[-1]] - first)
+
+
 def operating_point(waves):
     """vref and the output common modes at time zero, checked against their windows."""
     vref = waves["v(vref)"][0]
@@ -105,6 +128,7 @@ def measure(waves, supply):
         "code_i": code_i,
         "code_q": code_q,
         "cal_time_us": 1e6 * (done - cal_en),
+        "step_settle_ns": step_settle_ns(waves, supply, cal_en),
         "fail": float(waves["v(fail)"][end] > supply / 2),
         "vref_op_mv": 1e3 * vref_op,
         "cm_op_i_mv": 1e3 * common_modes["out_i"],

@@ -6,6 +6,7 @@ from sicrx.waves import MeasurementError
 
 SUPPLY = 1.8
 T_ON, T_FULL, T_DONE, T_OFF, T_STOP = 130e-9, 260e-9, 1430e-9, 1570e-9, 1700e-9
+T_TRIAL = 480e-9
 
 
 def run(zero, calibrated, code_i=(1, 1, 0, 0, 0, 1), code_q=(0, 0, 1, 1, 0, 0), ripple=(0.44, 0.46),
@@ -19,6 +20,9 @@ def run(zero, calibrated, code_i=(1, 1, 0, 0, 0, 1), code_q=(0, 0, 1, 1, 0, 0), 
     level = np.where(full, 1.0, LOW_LEVEL)
     offset = complex(0.02, -0.01)
     vector = np.where(on, np.where(calibrating, calibrated, zero * level * np.where(full, clip, 1.0)), 0) + offset
+    # first trial at 480 ns: the I output steps by -0.5 V with a 10 ns time constant
+    trial = (time >= T_TRIAL) & ~calibrating
+    vector = vector - np.where(trial, 0.5 * (1 - np.exp(-(time - T_TRIAL) / 10e-9)), 0)
     carrier = 0.05 * np.sin(2 * np.pi * 400e6 * time)
     phase = (time * 400e6) % 1.0
     lo0 = np.where(phase < 0.25, SUPPLY, 0.0)
@@ -34,15 +38,17 @@ def run(zero, calibrated, code_i=(1, 1, 0, 0, 0, 1), code_q=(0, 0, 1, 1, 0, 0), 
         "v(cal_en)": np.where(full, SUPPLY, 0.0),
         "v(done)": np.where(calibrating, SUPPLY, 0.0),
         "v(fail)": np.zeros_like(time),
-        "v(half)": np.zeros_like(time),
         "v(vref)": np.where(np.arange(len(time)) % 2 == 0, *ripple),
         "i(vdd)": np.full_like(time, -10e-3),
         "v(lo_tx)": lo_tx,
         "v(xdut.xcore.lo0)": lo0,
     }
-    searching = time >= 480e-9
+    searching = time >= T_TRIAL + 80e-9
+    first_trial = (time >= T_TRIAL) & ~searching
     for name, bit in zip(CODE_I, code_i):
         waves[name] = np.where(searching, SUPPLY * bit, 0.0)
+    waves["v(ci4)"] = np.where(first_trial, SUPPLY, waves["v(ci4)"])
+    waves["v(half)"] = np.where(first_trial, SUPPLY, 0.0)
     for name, bit in zip(CODE_Q, code_q):
         waves[name] = np.where(searching, SUPPLY * bit, 0.0)
     return waves
@@ -110,3 +116,9 @@ def test_operating_point_outside_its_window_fails():
     waves["v(vref)"][0] = 0.2
     with pytest.raises(MeasurementError):
         measure(waves, SUPPLY)
+
+
+def test_step_settling_to_a_quarter_lsb():
+    # a quarter LSB is 1/62 of the MSB step: ln(62) time constants of 10 ns
+    figures = measure(run(1, 0.1), SUPPLY)
+    assert figures["step_settle_ns"] == pytest.approx(10 * np.log(62), abs=0.5)

@@ -26,6 +26,14 @@ module frontend_lin #(
   real leak_i, leak_q;
   real offset_i, offset_q;
 
+  // Full range A_FR in the units of the bit vectors (29.5 LSB puts code 31 at 1.05 A_FR)
+  real full_range;
+
+  // Angle of the canceller's axes against the comparators' axes
+  real misalignment;
+
+  localparam real PI = 3.14159265358979323846;
+
   // Transmitter drives both the leak and the replica
   logic tx_on;
 
@@ -50,6 +58,33 @@ module frontend_lin #(
     offset_i = 0.0;
     offset_q = 0.0;
     tx_on    = 1'b1;
+    full_range   = 29.5;
+    misalignment = 0.0;
+  endtask
+
+  // Turn the ideal canceller's I and Q vectors by an angle in degrees
+  // A positive angle turns the I vector towards the comparators' Q axis.
+  task automatic set_misalignment(input real degrees);
+    real c, s;
+    c = $cos(degrees * PI / 180.0);
+    s = $sin(degrees * PI / 180.0);
+    for (int b = 0; b < 5; b++) begin
+      bit_i_i[b] = (2.0 ** b) * c;
+      bit_i_q[b] = (2.0 ** b) * s;
+      bit_q_i[b] = -(2.0 ** b) * s;
+      bit_q_q[b] = (2.0 ** b) * c;
+    end
+    half_i_i = 0.5 * c;
+    half_i_q = 0.5 * s;
+    half_q_i = -0.5 * s;
+    half_q_q = 0.5 * c;
+    misalignment = degrees;
+  endtask
+
+  // Set the leak from its range in A_FR and its phase in degrees
+  task automatic set_leak(input real range, input real phase);
+    leak_i = range * full_range * $cos(phase * PI / 180.0);
+    leak_q = range * full_range * $sin(phase * PI / 180.0);
   endtask
 
   task automatic clear_stats;
@@ -78,6 +113,17 @@ module frontend_lin #(
     real cancel;
     cancel = bank(code_i, half, 1'b0, component) + bank(code_q, half, 1'b1, component);
     return tx_on ? (component ? leak_q : leak_i) + cancel : 0.0;
+  endfunction
+
+  // Cancellation in dB at the codes and half in place
+  // A residue below 1e-9 of the leak is taken as 180 dB to keep the figure finite.
+  function automatic real cancellation_db();
+    real leak, left;
+    leak = $sqrt(leak_i * leak_i + leak_q * leak_q);
+    left = $sqrt(residue(1'b0) ** 2 + residue(1'b1) ** 2);
+    if (left <= 1.0e-9 * leak)
+      return 180.0;
+    return 20.0 * $log10(leak / left);
   endfunction
 
   initial begin

@@ -2,7 +2,9 @@
 
 // Canceller calibration FSM
 module cal_fsm #(
-  parameter integer SETTLE_CYCLES = 13
+  parameter integer START_CYCLES    = 20,
+  parameter integer DECISION_CYCLES = 6,
+  parameter integer PASSES          = 1
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -20,18 +22,27 @@ module cal_fsm #(
   output logic       fail
 );
 
-  localparam logic [1:0] IDLE   = 2'd0;
-  localparam logic [1:0] SETTLE = 2'd1;
-  localparam logic [1:0] SEARCH = 2'd2;
+  localparam logic [1:0] IDLE    = 2'd0;
+  localparam logic [1:0] SETTLE  = 2'd1;
+  localparam logic [1:0] COMPARE = 2'd2;
+  localparam logic [1:0] DECIDE  = 2'd3;
 
-  localparam integer SETTLE_BITS = (SETTLE_CYCLES > 2) ? $clog2(SETTLE_CYCLES) : 1;
+  // The codes drop to zero when a calibration starts, so START_CYCLES must
+  // not be shorter than DECISION_CYCLES.
+  localparam integer TIMER_MAX  = (START_CYCLES > DECISION_CYCLES) ? START_CYCLES : DECISION_CYCLES;
+  localparam integer TIMER_BITS = (TIMER_MAX > 2) ? $clog2(TIMER_MAX) : 1;
+  localparam integer PASS_BITS  = (PASSES > 2) ? $clog2(PASSES) : 1;
 
-  logic [1:0]             state;
-  logic [SETTLE_BITS-1:0] settle_count;
-  logic                   axis;
-  logic [2:0]             step;
-  logic [2:0]             phase;
-  logic [2:0]             enable_sync;
+  localparam logic [TIMER_BITS-1:0] START_LOAD    = TIMER_BITS'(START_CYCLES - 1);
+  localparam logic [TIMER_BITS-1:0] DECISION_LOAD = TIMER_BITS'(DECISION_CYCLES - 1);
+  localparam logic [PASS_BITS-1:0]  LAST_PASS     = PASS_BITS'(PASSES - 1);
+
+  logic [1:0]            state;
+  logic [TIMER_BITS-1:0] timer;
+  logic [PASS_BITS-1:0]  pass;
+  logic                  axis;
+  logic [2:0]            step;
+  logic [2:0]            enable_sync;
 
   logic       start;
   logic       cmp_now;
@@ -40,6 +51,7 @@ module cal_fsm #(
   logic [4:0] step_mask;
   logic [4:0] kept;
   logic       axis_end;
+  logic       last_pass;
   logic       sat_next;
 
   // Synchronise cal_en and find its rising edge
@@ -52,6 +64,7 @@ module cal_fsm #(
   assign code_now  = axis ? code_q : code_i;
   assign step_mask = 5'b10000 >> (step - 3'd1);
   assign axis_end  = (step == 3'd5);
+  assign last_pass = (pass == LAST_PASS);
 
   assign kept = (cmp_now == code_now[5]) ? code_now[4:0] : code_now[4:0] & ~step_mask;
   assign code_next = (step == 3'd0) ? {cmp_now, 5'b10000}
@@ -61,70 +74,83 @@ module cal_fsm #(
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      enable_sync  <= 3'b000;
-      state        <= IDLE;
-      settle_count <= '0;
-      axis         <= 1'b0;
-      step         <= 3'd0;
-      phase        <= 3'd0;
-      code_i       <= 6'd0;
-      code_q       <= 6'd0;
-      half         <= 1'b0;
-      cmp_clk      <= 1'b0;
-      busy         <= 1'b0;
-      done         <= 1'b0;
-      sat_i        <= 1'b0;
-      sat_q        <= 1'b0;
-      fail         <= 1'b0;
+      enable_sync <= 3'b000;
+      state       <= IDLE;
+      timer       <= '0;
+      pass        <= '0;
+      axis        <= 1'b0;
+      step        <= 3'd0;
+      code_i      <= 6'd0;
+      code_q      <= 6'd0;
+      half        <= 1'b0;
+      cmp_clk     <= 1'b0;
+      busy        <= 1'b0;
+      done        <= 1'b0;
+      sat_i       <= 1'b0;
+      sat_q       <= 1'b0;
+      fail        <= 1'b0;
     end else begin
       enable_sync <= {enable_sync[1:0], cal_en};
 
       case (state)
+        // Hold both codes at zero through the start wait
         IDLE: begin
           if (start) begin
-            state        <= SETTLE;
-            settle_count <= '0;
-            code_i       <= 6'd0;
-            code_q       <= 6'd0;
-            half         <= 1'b0;
-            busy         <= 1'b1;
-            done         <= 1'b0;
-            sat_i        <= 1'b0;
-            sat_q        <= 1'b0;
-            fail         <= 1'b0;
+            state  <= SETTLE;
+            timer  <= START_LOAD;
+            pass   <= '0;
+            axis   <= 1'b0;
+            step   <= 3'd0;
+            code_i <= 6'd0;
+            code_q <= 6'd0;
+            half   <= 1'b0;
+            busy   <= 1'b1;
+            done   <= 1'b0;
+            sat_i  <= 1'b0;
+            sat_q  <= 1'b0;
+            fail   <= 1'b0;
           end
         end
 
+        // Wait for the TIA to settle, then clock the comparators
         SETTLE: begin
-          settle_count <= settle_count + 1'b1;
-          if (settle_count == SETTLE_BITS'(SETTLE_CYCLES - 1)) begin
-            state <= SEARCH;
-            axis  <= 1'b0;
-            step  <= 3'd0;
-            phase <= 3'd0;
+          if (timer == '0) begin
+            state   <= COMPARE;
+            cmp_clk <= 1'b1;
+          end else begin
+            timer <= timer - 1'b1;
           end
         end
 
-        SEARCH: begin
-          phase   <= phase + 3'd1;
-          cmp_clk <= (phase == 3'd3);
+        // Hold cmp_clk high for one cycle
+        COMPARE: begin
+          state   <= DECIDE;
+          cmp_clk <= 1'b0;
+        end
 
-          // Take the decision at the end of the comparator cycle
-          if (phase == 3'd4) begin
-            phase <= 3'd0;
-            step  <= axis_end ? 3'd0 : step + 3'd1;
-            half  <= !axis_end;
+        // Take the latched decision a cycle after cmp_clk falls
+        DECIDE: begin
+          state <= SETTLE;
+          timer <= DECISION_LOAD;
+          step  <= axis_end ? 3'd0 : step + 3'd1;
+          half  <= !axis_end;
 
-            if (axis == 1'b0) begin
-              code_i <= code_next;
-              if (axis_end) begin
-                sat_i <= sat_next;
-                axis  <= 1'b1;
-              end
-            end else begin
-              code_q <= code_next;
-              if (axis_end) begin
-                sat_q <= sat_next;
+          // Start the next axis search from magnitude zero, because a sign
+          // trial at the code in place sees a residue within half an LSB
+          // and can pick the wrong sign.
+          if (axis == 1'b0) begin
+            code_i <= code_next;
+            if (axis_end) begin
+              sat_i  <= sat_next;
+              axis   <= 1'b1;
+              code_q <= 6'd0;
+            end
+          end else begin
+            code_q <= code_next;
+            if (axis_end) begin
+              sat_q <= sat_next;
+              axis  <= 1'b0;
+              if (last_pass) begin
                 state <= IDLE;
                 busy  <= 1'b0;
                 done  <= 1'b1;
@@ -135,6 +161,9 @@ module cal_fsm #(
                   code_q <= 6'd0;
                   fail   <= 1'b1;
                 end
+              end else begin
+                pass   <= pass + 1'b1;
+                code_i <= 6'd0;
               end
             end
           end

@@ -1,7 +1,9 @@
 `timescale 1ns/1ps
 
 // Calibration FSM reset test
-module cal_fsm_reset_tb;
+module cal_fsm_reset_tb #(
+  parameter integer PASSES = 1
+);
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b1;
@@ -11,13 +13,13 @@ module cal_fsm_reset_tb;
   logic [5:0] code_i, code_q;
   logic       half, cmp_clk, busy, done, sat_i, sat_q, fail;
 
-  cal_fsm dut (
+  cal_fsm #(.PASSES(PASSES)) dut (
     .clk(clk), .rst_n(rst_n), .cal_en(cal_en), .cmp_i(cmp_i), .cmp_q(cmp_q),
     .code_i(code_i), .code_q(code_q), .half(half), .cmp_clk(cmp_clk),
     .busy(busy), .done(done), .sat_i(sat_i), .sat_q(sat_q), .fail(fail)
   );
 
-  always #20 clk = ~clk;
+  always #5 clk = ~clk;
 
   int unknowns = 0;
 
@@ -35,11 +37,13 @@ module cal_fsm_reset_tb;
   endtask
 
   initial begin
+    $display("reset test, passes = %0d", PASSES);
+
     // Clock the flops from their unknown power-up state first
     repeat (3) @(negedge clk);
 
     // Assert reset between clock edges
-    #5 rst_n = 1'b0;
+    #2 rst_n = 1'b0;
     #1 count_unknowns("reset asserted, no clock edge yet");
     repeat (2) @(negedge clk);
     count_unknowns("reset held for two cycles");
@@ -48,7 +52,20 @@ module cal_fsm_reset_tb;
     repeat (4) @(negedge clk);
     count_unknowns("four cycles after release");
 
+    // Run a whole calibration and look for unknowns at every cycle
+    cal_en = 1'b1;
+    for (int cycle = 0; cycle < 500 * PASSES && done !== 1'b1; cycle++) begin
+      @(negedge clk);
+      if ((^{code_i, code_q, half, cmp_clk, busy, done, sat_i, sat_q, fail}) === 1'bx)
+        count_unknowns($sformatf("calibration cycle %0d", cycle));
+    end
+    count_unknowns("end of calibration");
+
     $display("reset_unknowns = %0d", unknowns);
+    if (unknowns != 0)
+      $fatal(1, "unknown outputs after reset, passes = %0d", PASSES);
+    if (done !== 1'b1)
+      $fatal(1, "calibration after reset did not finish, passes = %0d", PASSES);
     $finish(0);
   end
 

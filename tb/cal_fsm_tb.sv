@@ -1,11 +1,17 @@
 `timescale 1ns/1ps
 
-// Calibration FSM testbench
-module cal_fsm_tb;
+// Calibration FSM testbench at one pass count
+module cal_fsm_bench #(
+  parameter integer PASSES = 1
+);
 
-  localparam realtime CLK_PERIOD = 40.0;
-  localparam realtime CAL_TIME_MAX = 4000.0;
-  localparam realtime SETTLE_MIN = 160.0;
+  localparam realtime CLK_PERIOD = 10.0;
+
+  // Budgeted calibration time: 1.2 us for one pass, 3.1 us for three
+  localparam realtime CAL_TIME_MAX = 1200.0 + 950.0 * (PASSES - 1);
+
+  // Misalignment up to which every leak phase must reach 20 dB
+  localparam real ALIGN_LIMIT = (PASSES == 1) ? 5.0 : (PASSES == 2) ? 20.0 : 28.0;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
@@ -14,31 +20,42 @@ module cal_fsm_tb;
   logic [5:0] code_i, code_q;
   logic       half, cmp_clk, busy, done, sat_i, sat_q, fail;
 
-  cal_fsm dut (
+  cal_fsm #(.PASSES(PASSES)) dut (
     .clk(clk), .rst_n(rst_n), .cal_en(cal_en), .cmp_i(cmp_i), .cmp_q(cmp_q),
     .code_i(code_i), .code_q(code_q), .half(half), .cmp_clk(cmp_clk),
     .busy(busy), .done(done), .sat_i(sat_i), .sat_q(sat_q), .fail(fail)
   );
 
-  frontend_lin frontend (
+  // Resolve near the end of cmp_clk's high cycle, the slowest decision
+  // that still reaches the latch
+  frontend_lin #(.DECISION_DELAY(0.9 * CLK_PERIOD)) frontend (
     .code_i(code_i), .code_q(code_q), .half(half), .cmp_clk(cmp_clk),
     .cmp_i(cmp_i), .cmp_q(cmp_q)
   );
 
-  always #(CLK_PERIOD / 2) clk = ~clk;
+  // Run the clock only while this bench is under test
+  bit active = 1'b0;
+  always #(CLK_PERIOD / 2) if (active) clk = ~clk;
 
   string   case_name;
   int      failures = 0;
   int      checks = 0;
+  int      misses = 0;
+  int      expected_misses = 0;
   int      decision_index = 0;
   int      half_errors = 0;
+  int      start_errors = 0;
   realtime cal_time;
+  realtime first_cal_time;
+  realtime busy_time;
+  realtime done_time;
+  realtime first_compare;
 
   task automatic check(input bit ok, input string what);
     checks++;
     if (!ok) begin
       failures++;
-      $display("FAIL %s: %s", case_name, what);
+      $display("FAIL passes=%0d %s: %s", PASSES, case_name, what);
     end
   endtask
 
@@ -54,6 +71,8 @@ module cal_fsm_tb;
   always @(posedge cmp_clk) begin
     if (half !== (decision_index % 6 != 0))
       half_errors++;
+    if (decision_index == 0)
+      first_compare = $realtime;
     decision_index++;
   end
 
@@ -61,15 +80,25 @@ module cal_fsm_tb;
     if (!busy && half !== 1'b0)
       half_errors++;
 
+  // Codes stay at zero through the start wait
+  always @(negedge clk)
+    if (busy === 1'b1 && decision_index == 0 && {code_i, code_q, half} !== 13'd0)
+      start_errors++;
+
+  always @(posedge busy) busy_time = $realtime;
+  always @(posedge done) done_time = $realtime;
+
   // Run one calibration from a rising cal_en, optionally with a second
   // edge while busy, which must be ignored
   task automatic calibrate(input int retrigger_cycle = 0);
     realtime start_time;
+    realtime start_wait;
     int cycles;
 
     @(negedge clk);
     frontend.clear_stats();
     decision_index = 0;
+    start_errors = 0;
     cal_en = 1'b1;
     start_time = $realtime;
 
@@ -81,7 +110,7 @@ module cal_fsm_tb;
     check(busy === 1'b1, "busy never rose after cal_en");
 
     cycles = 0;
-    while (busy === 1'b1 && cycles < 200) begin
+    while (busy === 1'b1 && cycles < 500 * PASSES) begin
       @(negedge clk);
       cycles++;
       if (retrigger_cycle > 0 && cycles == retrigger_cycle)
@@ -89,12 +118,17 @@ module cal_fsm_tb;
       if (retrigger_cycle > 0 && cycles == retrigger_cycle + 3)
         cal_en = 1'b1;
     end
-    cal_time = $realtime - start_time;
-    check(busy === 1'b0, "busy still high after 200 cycles");
+    cal_time = done_time - start_time;
+    start_wait = first_compare - busy_time;
+    check(busy === 1'b0, $sformatf("busy still high after %0d cycles", 500 * PASSES));
     check(done === 1'b1, "done not raised");
     check(cal_time <= CAL_TIME_MAX, $sformatf("calibration took %0.0f ns", cal_time));
-    check(decision_index == 12, $sformatf("%0d decisions instead of 12", decision_index));
-    check(frontend.settle_min >= SETTLE_MIN - 0.001,
+    check(decision_index == 12 * PASSES,
+          $sformatf("%0d decisions instead of %0d", decision_index, 12 * PASSES));
+    check(start_wait >= dut.START_CYCLES * CLK_PERIOD - 0.001,
+          $sformatf("first comparison %0.1f ns after busy", start_wait));
+    check(start_errors == 0, "codes or half not at zero in the start wait");
+    check(frontend.settle_min >= dut.DECISION_CYCLES * CLK_PERIOD - 0.001,
           $sformatf("comparator clocked %0.1f ns after a code change", frontend.settle_min));
 
     // A held cal_en must not start another calibration
@@ -127,6 +161,7 @@ module cal_fsm_tb;
     if (both_out) begin
       check(fail === 1'b1, "fail not raised with both axes saturated");
       check(code_i === 6'd0 && code_q === 6'd0, "codes not parked at zero");
+      check(sat_i === 1'b1 && sat_q === 1'b1, "sat_i and sat_q not both raised");
       return;
     end
     check(fail === 1'b0, "fail raised");
@@ -170,12 +205,12 @@ module cal_fsm_tb;
     repeat (reset_cycle) @(negedge clk);
     cal_en = 1'b0;
     code_before = code_i | code_q;
-    check(busy === 1'b1 && code_before !== 6'd0, "search not under way failed_before reset");
+    check(busy === 1'b1 && code_before !== 6'd0, "search not under way before reset");
 
     // Reset away from a clock edge to test the asynchronous path
     @(posedge clk);
-    #7 rst_n = 1'b0;
-    #1;
+    #(CLK_PERIOD / 5) rst_n = 1'b0;
+    #(CLK_PERIOD / 10);
     check({code_i, code_q, half, cmp_clk, busy, done, sat_i, sat_q, fail} === 19'd0,
           "outputs not all zero during reset");
     repeat (3) @(negedge clk);
@@ -188,14 +223,88 @@ module cal_fsm_tb;
     check_null(23.7, -17.1);
   endtask
 
-  initial begin
-    #100000000;
-    $display("FAIL bench timed out");
-    $fatal(1);
-  end
+  // Misaligned canceller: cancellation against the expectation
+  task automatic misaligned_case(input real misalign, input real phase, input real range);
+    real cancel;
+    bit must_reach;
 
-  initial begin
+    case_name = $sformatf("misalign %0.0f deg, phase %0.0f deg, range %0.2f", misalign, phase, range);
+    frontend.set_ideal();
+    frontend.set_misalignment(misalign);
+    frontend.set_leak(range, phase);
+    calibrate();
+    cancel = frontend.cancellation_db();
+    must_reach = magnitude(misalign) <= ALIGN_LIMIT;
+
+    if (cancel < 20.0) begin
+      misses++;
+      if (!must_reach)
+        expected_misses++;
+      $display("miss: passes=%0d misalign=%0.0f phase=%0.0f range=%0.2f cancel_db=%0.1f expected=%s",
+               PASSES, misalign, phase, range, cancel, must_reach ? "no" : "yes");
+    end
+    if (must_reach)
+      check(cancel >= 20.0, $sformatf("%0.1f dB, codes %0d %0d", cancel,
+            signed_code(code_i), signed_code(code_q)));
+
+    // Check the flags of the last pass, which an earlier saturated pass must not leave behind
+    check(fail === 1'b0, "fail raised");
+    check(sat_i === (code_i[4:0] == 5'd31) && sat_q === (code_q[4:0] == 5'd31),
+          $sformatf("sat flags %b %b at codes %0d %0d", sat_i, sat_q,
+                    signed_code(code_i), signed_code(code_q)));
+  endtask
+
+  task automatic misalignment_grid;
+    real angles [7] = '{0.0, 2.0, -2.0, 10.0, -10.0, 20.0, -20.0};
+    real ranges [2] = '{0.75, 1.0};
     int failed_before;
+    failed_before = failures;
+    foreach (angles[a])
+      foreach (ranges[r])
+        for (int k = 0; k < 8; k++)
+          misaligned_case(angles[a], 45.0 * k, ranges[r]);
+    frontend.set_ideal();
+    $display("misalignment grid: %0d misses, %0d expected, %0d failed checks",
+             misses, expected_misses, failures - failed_before);
+  endtask
+
+  // Run later passes near 135 and 315 degrees, where a sign trial at the
+  // code in place would pick the wrong sign and leave both codes at zero
+  task automatic later_pass_cases;
+    real angles [2] = '{2.0, -2.0};
+    real ranges [2] = '{0.75, 1.0};
+    real phase, cancel;
+    int failed_before;
+    failed_before = failures;
+    foreach (angles[a])
+      foreach (ranges[r])
+        for (int centre = 135; centre <= 315; centre += 180)
+          for (int offset = -5; offset <= 5; offset++) begin
+            phase = centre + offset;
+            case_name = $sformatf("later pass, misalign %0.0f deg, phase %0.0f deg, range %0.2f",
+                                  angles[a], phase, ranges[r]);
+            frontend.set_ideal();
+            frontend.set_misalignment(angles[a]);
+            frontend.set_leak(ranges[r], phase);
+            calibrate();
+            cancel = frontend.cancellation_db();
+            check(fail === 1'b0, "fail raised");
+            check(code_i[4:0] != 5'd0 || code_q[4:0] != 5'd0, "both codes at zero");
+            check(cancel >= 20.0, $sformatf("%0.1f dB, codes %0d %0d", cancel,
+                  signed_code(code_i), signed_code(code_q)));
+          end
+    frontend.set_ideal();
+    $display("later passes at 135 and 315 degrees: %0d failed checks", failures - failed_before);
+  endtask
+
+  task automatic run_all;
+    int failed_before;
+    int decision_cycles;
+    int search_cycles;
+
+    active = 1'b1;
+    decision_cycles = dut.DECISION_CYCLES + 2;
+    search_cycles = dut.START_CYCLES + 2 + 3 * decision_cycles;
 
     case_name = "power-up";
     repeat (3) @(negedge clk);
@@ -204,21 +313,27 @@ module cal_fsm_tb;
     check({code_i, code_q, half, cmp_clk, busy, done, sat_i, sat_q, fail} === 19'd0,
           "not idle after power-up reset");
 
-    $display("calibrating once");
+    $display("calibrating once, passes = %0d", PASSES);
+    frontend.set_ideal();
     run_case("first calibration", 15.36, 15.36);
+    first_cal_time = cal_time;
     $display("calibration takes %0.0f ns from cal_en", cal_time);
 
     $display("sweeping the i leak");
     sweep(1'b0, -19.6);
-    sweep(1'b0, -2.3);
-    sweep(1'b0, 0.4);
-    sweep(1'b0, 26.8);
+    if (PASSES == 1) begin
+      sweep(1'b0, -2.3);
+      sweep(1'b0, 0.4);
+      sweep(1'b0, 26.8);
+    end
 
     $display("sweeping the q leak");
-    sweep(1'b1, -27.1);
-    sweep(1'b1, -0.4);
-    sweep(1'b1, 3.3);
     sweep(1'b1, 14.9);
+    if (PASSES == 1) begin
+      sweep(1'b1, -27.1);
+      sweep(1'b1, -0.4);
+      sweep(1'b1, 3.3);
+    end
 
     $display("checking failed calibrations");
     failed_before = failures;
@@ -241,19 +356,65 @@ module cal_fsm_tb;
 
     $display("checking reset and restart");
     failed_before = failures;
-    reset_case("reset during the i search", 30);
-    reset_case("reset during the q search", 60);
+    reset_case("reset during the first i search", search_cycles);
+    reset_case("reset during the first q search", search_cycles + 6 * decision_cycles);
+    if (PASSES > 1)
+      reset_case("reset during the last i search", search_cycles + 12 * (PASSES - 1) * decision_cycles);
     run_case("first of two calibrations", -13.4, 21.7);
     run_case("second of two calibrations", 8.8, -0.6);
     case_name = "cal_en edge while busy";
     frontend.leak_i = -4.6;
     frontend.leak_q = 30.2;
-    calibrate(25);
+    calibrate(search_cycles);
     check_null(-4.6, 30.2);
     $display("reset and restart: %0d failed checks", failures - failed_before);
 
+    $display("checking misaligned cancellers");
+    misalignment_grid();
+    if (PASSES > 1)
+      later_pass_cases();
+
+    $display("passes=%0d: %0d checks, %0d failed", PASSES, checks, failures);
+    active = 1'b0;
+  endtask
+
+endmodule
+
+// Calibration FSM testbench
+module cal_fsm_tb;
+
+  cal_fsm_bench #(.PASSES(1)) one_pass ();
+  cal_fsm_bench #(.PASSES(2)) two_passes ();
+  cal_fsm_bench #(.PASSES(3)) three_passes ();
+
+  initial begin
+    #100000000;
+    $display("FAIL bench timed out");
+    $fatal(1);
+  end
+
+  initial begin
+    int checks, failures, misses, expected_misses;
+
+    one_pass.run_all();
+    two_passes.run_all();
+    three_passes.run_all();
+
+    checks = one_pass.checks + two_passes.checks + three_passes.checks;
+    failures = one_pass.failures + two_passes.failures + three_passes.failures;
+    misses = one_pass.misses + two_passes.misses + three_passes.misses;
+    expected_misses = one_pass.expected_misses + two_passes.expected_misses
+                    + three_passes.expected_misses;
+
+    $display("cal_time: passes=1 cal_time_us=%0.3f", one_pass.first_cal_time / 1000.0);
+    $display("cal_time: passes=2 cal_time_us=%0.3f", two_passes.first_cal_time / 1000.0);
+    $display("cal_time: passes=3 cal_time_us=%0.3f", three_passes.first_cal_time / 1000.0);
+    $display("misses = %0d", misses);
+    $display("expected_misses = %0d", expected_misses);
     $display("%0d checks, %0d failed", checks, failures);
     $display("failures = %0d", failures);
+    if (failures != 0)
+      $fatal(1, "%0d failed checks", failures);
     $finish(0);
   end
 

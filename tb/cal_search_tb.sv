@@ -3,7 +3,11 @@
 // One calibration around the stand-in
 //
 // Plusargs, all optional, any one unit (volts as measured):
-//   +leak_i=  +leak_q=          leak at code zero
+//   +full_range=                A_FR (29.5 if not given)
+//   +misalign_deg=              ideal canceller turned by this angle
+//   +leak_range=  +leak_phase_deg=
+//                               leak in A_FR and degrees (0.75 and 45 if only one is given)
+//   +leak_i=  +leak_q=          leak at code zero, in place of the range and phase
 //   +bit_iB_i=  +bit_iB_q=      I-axis bit B (0 to 4), I and Q components
 //   +bit_qB_i=  +bit_qB_q=      Q-axis bit B (0 to 4), I and Q components
 //   +half_i_i=  +half_i_q=      I-axis half element, I and Q components
@@ -11,7 +15,12 @@
 //   +offset_i=  +offset_q=      offsets at the comparator inputs
 //   +tx_off                     transmitter off
 // Missing values take the ideal canceller in LSB with no leak or offset.
-module cal_search_tb;
+// Bit vectors and half elements given here replace those of +misalign_deg.
+// The FSM runs its own default number of passes unless PASSES is set at
+// compile time (iverilog -Pcal_search_tb.PASSES=3).
+module cal_search_tb #(
+  parameter integer PASSES = 0
+);
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
@@ -20,18 +29,26 @@ module cal_search_tb;
   logic [5:0] code_i, code_q;
   logic       half, cmp_clk, busy, done, sat_i, sat_q, fail;
 
-  cal_fsm dut (
-    .clk(clk), .rst_n(rst_n), .cal_en(cal_en), .cmp_i(cmp_i), .cmp_q(cmp_q),
-    .code_i(code_i), .code_q(code_q), .half(half), .cmp_clk(cmp_clk),
-    .busy(busy), .done(done), .sat_i(sat_i), .sat_q(sat_q), .fail(fail)
-  );
+  if (PASSES > 0) begin : fsm
+    cal_fsm #(.PASSES(PASSES)) dut (
+      .clk(clk), .rst_n(rst_n), .cal_en(cal_en), .cmp_i(cmp_i), .cmp_q(cmp_q),
+      .code_i(code_i), .code_q(code_q), .half(half), .cmp_clk(cmp_clk),
+      .busy(busy), .done(done), .sat_i(sat_i), .sat_q(sat_q), .fail(fail)
+    );
+  end else begin : fsm
+    cal_fsm dut (
+      .clk(clk), .rst_n(rst_n), .cal_en(cal_en), .cmp_i(cmp_i), .cmp_q(cmp_q),
+      .code_i(code_i), .code_q(code_q), .half(half), .cmp_clk(cmp_clk),
+      .busy(busy), .done(done), .sat_i(sat_i), .sat_q(sat_q), .fail(fail)
+    );
+  end
 
   frontend_lin frontend (
     .code_i(code_i), .code_q(code_q), .half(half), .cmp_clk(cmp_clk),
     .cmp_i(cmp_i), .cmp_q(cmp_q)
   );
 
-  always #20 clk = ~clk;
+  always #5 clk = ~clk;
 
   function automatic int signed_code(input logic [5:0] code);
     return code[5] ? -int'(code[4:0]) : int'(code[4:0]);
@@ -46,9 +63,19 @@ module cal_search_tb;
   initial begin
     realtime start_time;
     int cycles;
+    real misalign, range, phase;
 
     // Load the stand-in after its own defaults
     #0;
+    read_value("full_range", frontend.full_range);
+    if ($value$plusargs("misalign_deg=%f", misalign))
+      frontend.set_misalignment(misalign);
+
+    range = 0.75;
+    phase = 45.0;
+    if ($value$plusargs("leak_range=%f", range) | $value$plusargs("leak_phase_deg=%f", phase))
+      frontend.set_leak(range, phase);
+
     read_value("leak_i", frontend.leak_i);
     read_value("leak_q", frontend.leak_q);
     for (int b = 0; b < 5; b++) begin
@@ -73,7 +100,7 @@ module cal_search_tb;
     cal_en = 1'b1;
     start_time = $realtime;
     cycles = 0;
-    while (!done && cycles < 500) begin
+    while (!done && cycles < 5000) begin
       @(negedge clk);
       cycles++;
     end
@@ -85,6 +112,7 @@ module cal_search_tb;
     $display("sat_i = %0d", sat_i);
     $display("sat_q = %0d", sat_q);
     $display("cal_time_ns = %0.0f", $realtime - start_time);
+    $display("passes = %0d", fsm.dut.PASSES);
     if (done !== 1'b1)
       $fatal(1, "calibration did not finish");
     $finish(0);

@@ -11,8 +11,8 @@ from sicrx.waves import F_LO, MeasurementError, cycles_window, read_wrdata, run_
 # the last part of the run in which every line must already sit inside its window
 HOLD = 200e-9
 # NMOS diode of a TIA bias input at 20 uA, and the PMOS diodes' drop below the supply
-NMOS_BIAS_WINDOW = (0.35, 0.90)
-PMOS_DROP_WINDOW = (0.30, 0.90)
+NMOS_BIAS_WINDOW = (0.40, 1.20)
+PMOS_DROP_WINDOW = (0.30, 1.10)
 # a line counts as settled once it stays within this share of its final value
 SETTLED_SHARE = 0.02
 

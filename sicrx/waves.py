@@ -121,6 +121,9 @@ def run_post(bench, file_name, measure):
     except MeasurementError as error:
         print(f"{bench}: {error}", file=sys.stderr)
         return 1
+    except KeyError as error:
+        print(f"{bench}: {path} has no column {error}", file=sys.stderr)
+        return 1
     for name, value in figures.items():
         emit(name, value)
     return 0

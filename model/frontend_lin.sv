@@ -22,6 +22,9 @@ module frontend_lin #(
   real half_i_i, half_i_q;
   real half_q_i, half_q_q;
 
+  // Compression per axis: a magnitude n lands at its bit sum over 1 + c n
+  real compression_i, compression_q;
+
   // Leak and comparator-referred offsets
   real leak_i, leak_q;
   real offset_i, offset_q;
@@ -57,6 +60,8 @@ module frontend_lin #(
     leak_q   = 0.0;
     offset_i = 0.0;
     offset_q = 0.0;
+    compression_i = 0.0;
+    compression_q = 0.0;
     tx_on    = 1'b1;
     full_range   = 29.5;
     misalignment = 0.0;
@@ -95,9 +100,10 @@ module frontend_lin #(
   // Canceller vector of one axis, one component
   function automatic real bank(input logic [5:0] code, input logic half_on,
                                input logic axis, input logic component);
-    real sum, sign;
+    real sum, sign, compression;
     sum  = 0.0;
     sign = code[5] ? -1.0 : 1.0;
+    compression = axis ? compression_q : compression_i;
     for (int b = 0; b < 5; b++)
       if (code[b])
         sum += axis ? (component ? bit_q_q[b] : bit_q_i[b])
@@ -106,7 +112,7 @@ module frontend_lin #(
     if (half_on)
       sum -= sign * (axis ? (component ? half_q_q : half_q_i)
                           : (component ? half_i_q : half_i_i));
-    return sum;
+    return sum / (1.0 + compression * code[4:0]);
   endfunction
 
   function automatic real residue(input logic component);

@@ -12,6 +12,8 @@
 //   +bit_qB_i=  +bit_qB_q=      Q-axis bit B (0 to 4), I and Q components
 //   +half_i_i=  +half_i_q=      I-axis half element, I and Q components
 //   +half_q_i=  +half_q_q=      Q-axis half element, I and Q components
+//   +compression_i=  +compression_q=
+//                               c of the law n / (1 + c n) on each axis (0 if not given)
 //   +offset_i=  +offset_q=      offsets at the comparator inputs
 //   +tx_off                     transmitter off
 // Missing values take the ideal canceller in LSB with no leak or offset.
@@ -88,6 +90,8 @@ module cal_search_tb #(
     read_value("half_i_q", frontend.half_i_q);
     read_value("half_q_i", frontend.half_q_i);
     read_value("half_q_q", frontend.half_q_q);
+    read_value("compression_i", frontend.compression_i);
+    read_value("compression_q", frontend.compression_q);
     read_value("offset_i", frontend.offset_i);
     read_value("offset_q", frontend.offset_q);
     if ($test$plusargs("tx_off"))

@@ -11,7 +11,7 @@
 .param arep={sqrt(8*50*4e-3)} aleak={range*sqrt(8*50*1e-4)}
 
 * schedule, from the operating point at time zero
-* The code-zero vector is taken with the leak 10 dB low and scaled, because the full-level one
+* The code-zero vector is taken with the transmitter 10 dB low and scaled, because the full-level one
 * clips the TIA at ss_cold; the full-level one is taken too, in the FSM's start wait, to show the scaling.
 .param t_on=130n t_full=260n t_off=1570n t_stop=1700n
 .csparam t_stop={t_stop}
@@ -55,12 +55,12 @@ bhc hc 0 v = (v(rc_b) + v(fc_b))/sqrt((v(rc_b) + v(fc_b))^2 + (v(rs_b) + v(fs_b)
 bhs hs 0 v = (v(rs_b) + v(fs_b))/sqrt((v(rc_b) + v(fc_b))^2 + (v(rs_b) + v(fs_b))^2 + 1e-9)
 
 * transmitter: the carrier peaks at the lo_tx centre, the leak leads it by theta
-* en switches the transmitter, lvl drops the leak 10 dB until t_full; 10 ns ramps
+* en switches the transmitter, lvl holds it 10 dB low until t_full; 10 ns ramps
 ven en 0 pwl(0 0 {t_on} 0 {t_on+10n} 1 {t_off} 1 {t_off+10n} 0)
 vlvl lvl 0 pwl(0 0.316228 {t_full} 0.316228 {t_full+10n} 1)
 bcar carrier 0 v = cos(2*pi*flo*time)*v(hc) + sin(2*pi*flo*time)*v(hs)
 bcarq carrier_q 0 v = cos(2*pi*flo*time)*v(hs) - sin(2*pi*flo*time)*v(hc)
-btx tx_src 0 v = v(en)*arep*v(carrier)
+btx tx_src 0 v = v(en)*v(lvl)*arep*v(carrier)
 blk lk_src 0 v = v(en)*v(lvl)*aleak*(v(carrier)*cos(theta*pi/180) + v(carrier_q)*sin(theta*pi/180))
 
 * ports, coupled by 100 pF that the operating point leaves at its settled voltage

@@ -14,7 +14,7 @@ SETTLE = 80e-9
 GUARD = 1e-9
 # end of the full-level code-zero window, inside the FSM's start wait
 START_WAIT_WINDOW_END = 150e-9
-# the leak runs 10 dB low until it steps to full level with the enable
+# the transmitter runs 10 dB low until it steps to full level with the enable
 LOW_LEVEL = 10 ** (-10 / 20)
 CODE_I = ["v(si)", "v(ci4)", "v(ci3)", "v(ci2)", "v(ci1)", "v(ci0)"]
 CODE_Q = ["v(sq)", "v(cq4)", "v(cq3)", "v(cq2)", "v(cq1)", "v(cq0)"]

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design by reading the requirements and the plan and working cases by
 hand. Eleven distinct findings came back, and a second reading of the plan added two more cases
-(R1 and R2 below). This table keeps the result. "Covered by" names the bench or test that shows the
+(R1 and R2 below). A review of the first landed circuit and a third reading of the revised plan
+added rows 12 to 23. This table keeps the result. "Covered by" names the bench or test that shows the
 fix; where that bench is not built yet, the row says so and the item stands in ``signoff/pending``.
 
 .. list-table::
@@ -29,19 +30,19 @@ fix; where that bench is not built yet, the row says so and the item stands in `
      - blocks full-range cancellation
      - Canceller sized on the aligned-phase current that reaches the node (0.41 mA per path times the
        share k = 0.4): Rx 138 ohm, Cs 3.6 pF, Cu 115 fF
-     - Full-scale figure of the codemap bench (not built yet)
+     - ``codemap`` prints ``full_scale_afr`` at every corner
    * - 3
      - A track-and-hold canceller's full scale follows Cu x R_poly, which the corners move
        together (x1.31 at ss_cold)
      - blocks code_step and full range
      - Charge-sampling canceller: Cs integrates the replica's current through poly Rx for the
        whole window
-     - codemap and calibrate at all corners (not built yet)
+     - ``codemap`` at every corner; the calibrate bench is not built yet
    * - 4
      - A_FR and the code map taken at full level overload the TIA at 1.62 V
      - blocks code_monotonic
      - A_FR and the map are taken 10 dB low and scaled
-     - codemap (not built yet); the tia bench checks the loop, not yet the swing
+     - ``codemap`` takes the map and A_FR 10 dB low; ``closed_loop`` prints ``zero_scaling_db``, the full-level code-zero vector against the scaled one
    * - 5
      - The frozen-phase NF estimate cannot see the canceller's sampled noise, so the row could
        never fail
@@ -53,7 +54,7 @@ fix; where that bench is not built yet, the row says so and the item stands in `
      - risks iq_rotation
      - Charge sampling centred on the receive window; the replica port carries 120 fF so that
        its capacitance matches the RF port's
-     - codemap rotation at all corners (not built yet)
+     - ``codemap`` prints ``rotation_deg`` at every corner
    * - 7
      - A full code staircase at every corner costs about 170 CPU-minutes a corner
      - blocks the 30 minute CI
@@ -68,8 +69,10 @@ fix; where that bench is not built yet, the row says so and the item stands in `
      - The replica's phase against clk2x drifts by more than a period over the corners
      - blocks cancellation for a radio referred to clk2x
      - lo_gen exports lo_tx, a copy of the lo0 path with a dummy load equal to lo0's switch gates;
-       the transmitter is phased against the loaded lo_tx pin
-     - ``closed_loop`` prints ``lo_tx_skew_ps``; the multi-pass mode is not built yet
+       the transmitter is phased against the centre of the loaded lo_tx pulse; the FSM has a
+       multi-pass mode
+     - ``closed_loop`` prints ``lotx_offset_deg``; ``fsm`` runs one to three passes against axis
+       misalignments up to 20 degrees
    * - 10
      - Calibration with the transmitter off saturates both codes
      - minor
@@ -84,15 +87,100 @@ fix; where that bench is not built yet, the row says so and the item stands in `
      - Every bench aligned the replica to lo0 at the switches, so no row saw a skew between lo_tx
        and lo0 (100 ps is 14.4 degrees and leaves 14.5 dB)
      - blocks cancellation in the radio
-     - The transmitter is phased against the loaded lo_tx pin (rising edge at half supply, carrier
-       peak a quarter window later); lo_tx is a copy of the lo0 chain with a matched dummy load
-     - ``closed_loop`` prints ``lo_tx_skew_ps`` at tt; the I-axis angle at every corner waits for
-       the codemap bench (``lo_axis_angle`` in ``signoff/pending``)
+     - The transmitter is phased against the centre of the loaded lo_tx pulse; lo_tx is a copy of
+       the lo0 chain with a matched dummy load
+     - ``closed_loop`` and ``lo_gen`` print ``lotx_offset_deg`` at every corner; ``codemap`` prints
+       ``lo_axis_angle_deg``
    * - R2
      - The summing node offers only Cf and the OTA gates to the bank's charge, so a 0.6 ns dump
        transfers about 1/1.7 of it at code 31 and the canceller is not linear
      - blocks code_step and cancel
      - A 40 pF reservoir MIM on each summing node (more than ten full banks); the OTA's
        gain-bandwidth is budgeted for it (two-stage, about 700 MHz unity gain)
-     - ``tia`` bench, which carries the reservoir and a 350 ohm switched-capacitor load; code
-       linearity waits for the codemap bench
+     - ``tia`` bench, which carries the reservoir and a 350 ohm switched-capacitor load; ``codemap``
+       at every corner
+   * - 12
+     - lo_tx's rising edge plus T/8 lay 5.5 degrees (tt) to 13.4 degrees (ss_cold) past lo0's window
+       centre, because the drivers' pull-up was weak on purpose; a single pass leaves 16 to 19 dB at
+       ss_cold
+     - blocks the closed loop at every corner
+     - The transmitter is phased against the centre of the lo_tx pulse (mean of the phases at its
+       two half-supply crossings); the drivers get matched edges and the non-overlap comes from the
+       gating; the FSM has the multi-pass mode
+     - ``lo_gen`` prints ``lotx_offset_deg`` at every corner; ``closed_loop`` prints it again from
+       the whole run; ``codemap`` prints ``lo_axis_angle_deg``
+   * - 13
+     - The canceller compresses (7.8% at tt, 11.8% at ss_cold at full code), so the map is not a sum
+       of bit vectors
+     - blocks codemap as planned
+     - Sign switches in each unit, scaled with it; the map and the stand-in use the fitted law
+       v(n) = g n / (1 + c n), checked against every measured code
+     - ``codemap`` prints ``compression_pct`` and ``fit_error_pct`` at every corner
+   * - 14
+     - The LO windows were 559 ps (tt) and 444 ps (ss_cold) against 625 ps, which drove the S11 miss
+       and left the gain at 20.0 dB
+     - blocks s11, risks gain
+     - Matched edges in every driver stage; windows of at least 0.9 T/4 at ss_cold
+     - ``lo_gen`` prints ``window_min_ratio``; ``rf`` at every corner
+   * - 15
+     - The offset budget was two to three times too small, and matched devices drawn with ``m=``
+       shared one mismatch draw
+     - risks cancel and mismatch_yield
+     - Matched devices in the TIA and vref_gen set ``mult`` equal to ``m``; the offset budget uses the
+       real DC noise gain
+     - The TIA offset bench with 30 samples at ss_cold is not built yet (listed in
+       ``signoff/pending``)
+   * - 16
+     - The tia bench carried the old k = 1/4 network, the ports returned to an ideal copy of vref,
+       and the closed loop ran at tt only
+     - risks tia_pm_diff, s11 and every cancellation row
+     - The tia bench carries Rser, Rsh, Cbb, a held switch and the port path's 4.28 (Rs + Ron); the
+       ports are coupled by 100 pF that the operating point leaves at their settled voltage; the
+       closed loop runs at every corner
+     - ``tia``, ``rf`` and ``closed_loop`` at every corner
+   * - 17
+     - Whole-circuit runs from a supply ramp did not fit the CI (73 CPU-minutes for one closed loop)
+     - blocks the 60-minute CI
+     - ``startup`` alone ramps the supply; every other bench starts from an operating point that
+       it checks at time zero; clk_cal = f_LO/4 with 8 cycles a decision; codemap and cancel leave
+       out the comparators and the FSM
+     - ``doc/ci_time.rst``
+   * - 18
+     - A replica termination at the pin would pull about 1.5 mA from vref through the samplers'
+       resets
+     - blocks every bench that runs the LO
+     - The termination sits on the source side of the coupling capacitor in every bench
+     - ``startup`` and ``closed_loop`` print vref's mean with the LO running
+   * - 19
+     - The compression cannot be brought under 3%: a full bank dumping into about 42 pF keeps 7.8%
+       of its charge
+     - risks code_step
+     - Compression budget 8% at full code, fitted as a law; no unit reset; full scale inside 0.95 to
+       1.08 A_FR
+     - ``codemap`` prints ``compression_pct``, ``full_scale_afr`` and ``max_step_pct``
+   * - 20
+     - A later pass that takes the sign at the code already in place can park both codes at zero
+       for leaks at 135 and 315 degrees
+     - blocks the closed loop with more than one pass
+     - Every axis search in every pass starts from magnitude zero with the half element off
+     - ``fsm`` (leaks at 130 to 140 and 310 to 320 degrees, 2 degrees of misalignment, two and
+       three passes)
+   * - 21
+     - With clk_cal = f_LO/16 one pass took 2.92 us and three 7.7 us
+     - blocks cal_time with more than one pass
+     - clk_cal = f_LO/4, 20 cycles of start wait and 8 cycles a decision: 1.125 us for one pass,
+       3.045 us for three in the FSM bench
+     - ``fsm`` prints ``cal_time``; ``closed_loop`` prints ``cal_time_us`` and ``step_settle_ns``
+   * - 22
+     - The CPU budgets summed to 545 to 620 CPU-minutes, 68 to 78 minutes on 8 cores
+     - blocks the 60-minute CI
+     - Budget of 700 CPU-seconds a microsecond wherever lo_gen and the TIAs run; one replica-on sweep
+       in codemap with replica-off runs at code zero and full code only; one pass in closed_loop
+     - ``doc/ci_time.rst``
+   * - 23
+     - The canceller's full scale followed the LO window's length and sat near 0.6 A_FR at ss_cold
+       (9.0 dB in the closed loop)
+     - blocks the closed loop and cancel at ss_cold
+     - LO windows that hold their length over the corners; full scale inside 0.95 to 1.08 A_FR;
+       code-zero vectors taken with the transmitter 10 dB low and scaled
+     - ``codemap`` prints ``full_scale_afr``; ``closed_loop`` and ``cancel`` at every corner

@@ -37,7 +37,7 @@ set num_threads=1
 save v(vref) v(out_ip) v(out_in) v(out_qp) v(out_qn) v(vdd) i(vdd) v(rf) v(tx)
 + v(xdut.xcore.bias_i) v(xdut.xcore.bias_q) v(xdut.xcore.xvr.xcore.pbias)
 + v(xdut.xcore.xti.xcore.pbias) v(xdut.xcore.xtq.xcore.pbias)
-tran 50p 800n
+tran 50p 600n
 set wr_singlescale
 set wr_vecnames
 wrdata startup.dat v(vref) v(out_ip) v(out_in) v(out_qp) v(out_qn) v(vdd) i(vdd) v(rf) v(tx)

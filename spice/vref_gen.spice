@@ -16,19 +16,35 @@ xpbq bias_q pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 p
 xpref target pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=1 $ 20 uA into the divider
 xrtop vdd target vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=80 $ 90 kohm, vdd/8 at the target
 xrbot target vss vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=11 $ 13.4 kohm, about 11.7 kohm with xrtop for the current's half
-xctarget target vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF, filters divider and mirror noise
+xctarget target vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1.0 pF, 12 ns with the divider so that the target is up before vref
 
-* Error amplifier
-xptail tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=1 $ 20 uA
-xpsense dsense sense tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=1 $ low gm sets the loop bandwidth with xcc
-xptarget gate target tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=1 $ matches xpsense
-xnmir1 dsense dsense vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1 $ mirror load, 10 uA
-xnmir2 gate dsense vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1 $ matches xnmir1
+* Error amplifier, a degenerated PMOS pair with mirrors on both sides
+xptails tsense pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=1 $ 20 uA
+xptailt ttarget pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=1 $ matches xptails
+xrdeg tsense ttarget vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=9 $ 10 kohm, widens the linear range so that the drive slews less
+xpsense dsense sense tsense tsense sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=1 $ moderate inversion, about 0.2 V left for the tail at ss_cold
+xptarget dtarget target ttarget ttarget sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=1 $ matches xpsense
+xndsense dsense dsense vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1 $ mirror input, small gates keep its pole far above the crossover
+xndtarget dtarget dtarget vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1 $ matches xndsense
+xnmsense pmir dsense vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1 $ same unit as xndsense
+xpdmir pmir pmir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=1 $ PMOS mirror lets the drive rise to near vdd
+xpmup drive pmir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=3 mult=3 $ three times the pair current, 60 uA to slew the drive
+xnmdown drive dtarget vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3 mult=3 $ matches xpmup
+
+* Loop compensation
+* Part of the drive capacitance returns to vdd, so that the supply ramp lifts the drive to the
+* follower's threshold and vref starts to rise with the supply instead of after a slew.
+xcdrive czero vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44 $ 4.0 pF, dominant pole, crossover near 3.4 MHz
+xrzero drive czero vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=5 $ 6 kohm, zero near the follower's pole on the vref load
+xcdup drive vdd sky130_fd_pr__cap_mim_m3_1 w=26 l=26 $ 1.4 pF, a quarter of the drive capacitance, so the ramp lifts the drive by about 0.4 V
 
 * Output
-xnsink vref gate vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=16 mult=16 $ sinks the standing current plus the TIA feedback currents, about 1 mA
-xpstand vref pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=36 mult=36 $ 720 uA, charges the 340 pF on vref (decoupling, Cbb and reservoirs) within about 250 ns of power-up
-xcc gate vref sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 10 pF Miller, splits the poles against the decoupling
+* The follower sources the start-up charge and the canceller's reset pulses; a fixed sink takes
+* the TIA feedback currents that flow into vref.
+xnfollow vdd drive vref vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=24 mult=24 $ near weak inversion at 0.4 mA for gm, several mA at start-up
+xpsinkfeed nsink pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=2 mult=2 $ 40 uA into the sink diode
+xnsinkdiode nsink nsink vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 mult=2 $ same unit as xnsink
+xnsink vref nsink vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=32 mult=32 $ 640 uA, above the 240 uA of TIA feedback current with margin
 xcdec vref vss sky130_fd_pr__cap_mim_m3_1 w=224 l=224 $ 100 pF, takes the canceller reset pulses
 .ends vref_core
 

@@ -1,7 +1,9 @@
 Design failures
 ===============
 
-Each failure met while building the first cut, with its cause and fix.
+Each failure met while building the design, with its cause and fix. The first sections cover the
+first cut; the second cut, which starts every bench from an operating point and repairs the LO,
+the canceller and the FSM, follows them.
 
 LO generator
 ------------
@@ -102,8 +104,8 @@ Slow bias start-up
 
 Slow vref rise
    A 360 uA standing pull-up charged the 340 pF on vref (decoupling, Cbb through the shunts, the
-   reservoirs through Rser) in 450 ns. It is now 720 uA, with the sink widened to match. vref still
-   overshoots to 0.67 V and settles by 600 ns; the transmitter turns on at 450 ns in the benches.
+   reservoirs through Rser) in 450 ns. It became 720 uA, with the sink widened to match, and vref
+   still overshot to 0.67 V and settled by 600 ns. The second cut replaces the buffer (see below).
    A tripled error-amplifier tail removed the overshoot at tt but broke the loop at ff_hot (vref
    0.1 V), so it was taken back.
 
@@ -147,3 +149,50 @@ CI verdict check
 Missing compiled RTL
    A missing ``cal_fsm.vvp`` makes ngspice wait instead of failing. CI builds the FSM before the
    sign-off, and the bench's time limit turns a hang into a failure.
+
+Second cut: benches
+-------------------
+
+Frozen-phase noise with grounded ports
+   With the ports coupled by capacitors to sources returned to ground, the frozen-phase noise
+   figure rose from 22 to 30 dB at tt. In a frozen phase one path alone connects the port to its
+   baseband node, so vref's noise, which is common to all four paths in the switching circuit,
+   became a differential input. The noise bench keeps its sources returned to a copy of vref, and
+   says why; the transient benches use the coupling capacitors.
+
+Run length in the control section
+   ``tran 50p {t_stop}`` inside ``.control`` is not evaluated, and ngspice stopped with an invalid
+   TSTOP. The decks pass the length with ``.csparam``.
+
+Start-up longer than its run
+   The first start-up deck (800 ns after a 20 ns ramp) ended with vref still moving between 0.446
+   and 0.503 V, because vref rose slowly (0.23 V at 100 to 200 ns) and overshot to 0.667 V. The run
+   cost 17.5 CPU-minutes at tt, against 12. See the vref buffer below.
+
+Second cut: vref generator
+--------------------------
+
+Buffer that starts late and overshoots
+   The fixed 720 uA pull-up could not follow the port capacitors' charge and the samplers' reset
+   pulses, and the loop-controlled sink turned on only after a slew. vref is now driven by an NMOS
+   follower from a PMOS error amplifier with a mirrored output, and a fixed 640 uA sink takes the
+   TIA feedback current. vref enters its window within 170 ns and settles within 2% by 363 ns at
+   every corner, with no overshoot above 0.5 V.
+
+Error amplifier out of saturation
+   A PMOS pair driving the follower directly could not rise above vref plus its own threshold,
+   while the follower needs vref plus an NMOS gate drive, so vref sat 30 to 55 mV low. A PMOS mirror
+   on the output now lets the drive node rise to near the supply.
+
+Offset from heavy degeneration
+   30 kohm of source degeneration with L = 1 um mirrors gave 31 mV of offset at ff_hot, from the
+   mirrors' drain-voltage mismatch over a low transconductance. The degeneration is now 10 kohm,
+   the mirrors are L = 2 um and the output mirror is three units.
+
+Phase margin of the vref loop
+   The follower's pole on the 340 pF load sat at 4 to 5 MHz and left 48 to 50 degrees. A 6 kohm
+   zero resistor in series with the 4 pF compensation capacitor gives 70 to 74 degrees.
+
+Drive starting from ground
+   The follower's gate started at 0 V and took about 80 ns to reach its threshold. A quarter of the
+   drive capacitance returns to the supply, so that the ramp lifts the drive node with it.

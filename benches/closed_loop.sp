@@ -11,9 +11,11 @@
 .param arep={sqrt(8*50*4e-3)} aleak={range*sqrt(8*50*1e-4)}
 
 * schedule, from the operating point at time zero
-* The code-zero vector is taken with the transmitter 10 dB low and scaled, because the full-level one
-* clips the TIA at ss_cold; the full-level one is taken too, in the FSM's start wait, to show the scaling.
-.param t_on=130n t_full=260n t_off=1570n t_stop=1700n
+* The transmitter and the enable come on together, with the transmitter 10 dB low: the code-zero
+* vector is taken so in the FSM's start wait and scaled, because at full level it clips the TIA at
+* ss_cold. The transmitter steps to full level 85 ns before the first comparator decision, which
+* decides the sign alone.
+.param t_on=130n t_full=280n t_off=1420n t_stop=1550n
 .csparam t_stop={t_stop}
 
 * supply and reset
@@ -74,8 +76,8 @@ ctx tx_ac tx 100p
 * radio's LO input on lo_tx, about 100 um of wire and a buffer
 clotx lo_tx 0 100f
 
-* calibration enable as the leak reaches full level
-vcal cal_src 0 pwl(0 0 {t_full} 0 {t_full+0.1n} {vdd})
+* calibration enable with the transmitter
+vcal cal_src 0 pwl(0 0 {t_on} 0 {t_on+0.1n} {vdd})
 rcal cal_src cal_en 1k
 ccal cal_en 0 5f
 

@@ -1,6 +1,5 @@
 """Figures of the closed-loop calibration run."""
 
-import math
 import os
 import sys
 
@@ -12,16 +11,14 @@ from sicrx.waves import (F_LO, MeasurementError, cancellation_db, code_value, cy
 
 SETTLE = 80e-9
 GUARD = 1e-9
-# end of the full-level code-zero window, inside the FSM's start wait
-START_WAIT_WINDOW_END = 150e-9
-# the transmitter runs 10 dB low until it steps to full level with the enable
+# the transmitter runs 10 dB low in the FSM's start wait, until it steps to full level
 LOW_LEVEL = 10 ** (-10 / 20)
 CODE_I = ["v(si)", "v(ci4)", "v(ci3)", "v(ci2)", "v(ci1)", "v(ci0)"]
 CODE_Q = ["v(sq)", "v(cq4)", "v(cq3)", "v(cq2)", "v(cq1)", "v(cq0)"]
 
 
 def schedule(waves, supply):
-    """Event times of the run: transmitter on, leak at full level, enable, done, transmitter off."""
+    """Event times of the run: transmitter on with the enable, full level, done, transmitter off."""
     time = waves["time"]
     enable = waves["v(en)"]
     tx_on = first_rise(time, enable, 0.5)
@@ -29,8 +26,8 @@ def schedule(waves, supply):
     tx_off = first_rise(time, -enable, -0.5, after=tx_on)
     cal_en = first_rise(time, waves["v(cal_en)"], supply / 2)
     done = first_rise(time, waves["v(done)"], supply / 2, after=cal_en)
-    if not (tx_on < full <= cal_en + SETTLE < done < tx_off):
-        raise MeasurementError("events out of order: transmitter on, full level and enable, done, transmitter off")
+    if not (abs(cal_en - tx_on) < SETTLE / 4 and tx_on < full < done < tx_off):
+        raise MeasurementError("events out of order: transmitter on with the enable, full level, done, transmitter off")
     return tx_on, full, cal_en, done, tx_off
 
 
@@ -92,24 +89,22 @@ def measure(waves, supply):
     windows = {
         "off0": cycles_window(tx_on - GUARD),
         "low0": cycles_window(full - GUARD),
-        "on0": cycles_window(cal_en + START_WAIT_WINDOW_END),
         "onc": cycles_window(tx_off - GUARD),
         "offc": cycles_window(time[-1]),
     }
-    settled_after = {"off0": 0.0, "low0": tx_on, "on0": full, "onc": done, "offc": tx_off}
+    settled_after = {"off0": 0.0, "low0": tx_on, "onc": done, "offc": tx_off}
     for name, event in settled_after.items():
         if windows[name][0] < event + SETTLE:
             raise MeasurementError(f"window {name} starts {1e9 * (windows[name][0] - event):.0f} ns after its event")
 
     # the code-zero vectors are taken with the codes still at zero
-    for name in ("off0", "low0", "on0"):
+    for name in ("off0", "low0"):
         before = np.searchsorted(time, windows[name][1])
         if any(waves[bit][before] > supply / 2 for bit in CODE_I + CODE_Q + ["v(half)"]):
             raise MeasurementError(f"the code is not zero at the end of window {name}")
 
     vectors = {name: differential_vector(waves, *window) for name, window in windows.items()}
     zero = (vectors["low0"] - vectors["off0"]) / LOW_LEVEL
-    zero_full = vectors["on0"] - vectors["off0"]
     calibrated = vectors["onc"] - vectors["offc"]
 
     end = np.searchsorted(time, windows["onc"][1]) - 1
@@ -123,7 +118,6 @@ def measure(waves, supply):
     return {
         "cancel_db": cancellation_db(zero, calibrated),
         "vector_zero_mv": 1e3 * abs(zero),
-        "zero_scaling_db": 20 * math.log10(abs(zero_full) / abs(zero)),
         "residue_mv": 1e3 * abs(calibrated),
         "code_i": code_i,
         "code_q": code_q,

@@ -5,14 +5,14 @@ from sicrx.closed_loop import CODE_I, CODE_Q, LOW_LEVEL, measure
 from sicrx.waves import MeasurementError
 
 SUPPLY = 1.8
-T_ON, T_FULL, T_DONE, T_OFF, T_STOP = 130e-9, 260e-9, 1430e-9, 1570e-9, 1700e-9
-T_TRIAL = 480e-9
+T_ON, T_FULL, T_DONE, T_OFF, T_STOP = 130e-9, 280e-9, 1285e-9, 1420e-9, 1550e-9
+T_TRIAL = 400e-9
 
 
 def run(zero, calibrated, code_i=(1, 1, 0, 0, 0, 1), code_q=(0, 0, 1, 1, 0, 0), ripple=(0.44, 0.46),
         clip=1.0, lo_tx_lead=0.0):
-    """Synthetic run: transmitter on at 130 ns with the leak 10 dB low, full level and enable at
-    260 ns, done at 1430 ns, transmitter off at 1570 ns.  clip scales the full-level code-zero vector."""
+    """Synthetic run: transmitter and enable on at 130 ns with the transmitter 10 dB low, full level
+    at 280 ns, done at 1285 ns, transmitter off at 1420 ns.  clip scales the full-level code-zero vector."""
     time = np.arange(0, T_STOP, 0.125e-9)
     on = (time >= T_ON) & (time < T_OFF)
     full = time >= T_FULL
@@ -35,7 +35,7 @@ def run(zero, calibrated, code_i=(1, 1, 0, 0, 0, 1), code_q=(0, 0, 1, 1, 0, 0), 
         "v(out_qn)": 0.8 - vector.imag / 2,
         "v(en)": on.astype(float),
         "v(lvl)": level,
-        "v(cal_en)": np.where(full, SUPPLY, 0.0),
+        "v(cal_en)": np.where(time >= T_ON, SUPPLY, 0.0),
         "v(done)": np.where(calibrating, SUPPLY, 0.0),
         "v(fail)": np.zeros_like(time),
         "v(vref)": np.where(np.arange(len(time)) % 2 == 0, *ripple),
@@ -69,9 +69,6 @@ def test_offsets_are_removed_with_the_transmitter_off_runs():
 def test_code_zero_vector_is_the_low_level_one_scaled():
     clipped = measure(run(complex(0.6, 0.6), complex(0.006, 0.0), clip=0.8), SUPPLY)
     assert clipped["vector_zero_mv"] == pytest.approx(1e3 * abs(complex(0.6, 0.6)), rel=1e-3)
-    assert clipped["zero_scaling_db"] == pytest.approx(20 * np.log10(0.8), abs=0.01)
-    linear = measure(run(complex(0.6, 0.6), complex(0.006, 0.0)), SUPPLY)
-    assert linear["zero_scaling_db"] == pytest.approx(0.0, abs=0.01)
 
 
 def test_codes_sign_and_magnitude():
@@ -86,7 +83,7 @@ def test_ripple_time_and_power():
     assert low_first["vref_ripple_mv"] == pytest.approx(20.0)
     assert high_first["vref_ripple_mv"] == pytest.approx(20.0)
     assert low_first["vref_mean_mv"] == pytest.approx(450.0, abs=0.1)
-    assert low_first["cal_time_us"] == pytest.approx(1.17, abs=0.001)
+    assert low_first["cal_time_us"] == pytest.approx(1.155, abs=0.001)
     assert low_first["power_mw"] == pytest.approx(18.0)
 
 

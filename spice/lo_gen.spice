@@ -2,59 +2,113 @@
 
 .subckt lo_gen clk2x rst_n lo0 lo1 lo2 lo3 lo_tx clk_cal vdd vss
 
-* clock and its complement
-* ck takes two stages and ckb three; xckb is a size smaller than xck to pull its edge back by part of that stage
-xin clk2x vss vss vdd vdd x1 sky130_fd_sc_hd__clkinv_2
-xck0 x1 vss vss vdd vdd x2 sky130_fd_sc_hd__clkinv_4
-xck x2 vss vss vdd vdd ckb sky130_fd_sc_hd__clkinv_4
-xckb x1 vss vss vdd vdd ck sky130_fd_sc_hd__clkinv_2
+* clock split
+* ck comes through an inverter and ckb through a transmission gate, so each is one stage from clk2x.
+xinp clk_n clk2x vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6 and 2 um give equal rise and fall delay into the ck buffer
+xinn clk_n clk2x vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtgn clk2x vdd clk_p vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 1.5 and 4.5 um match the inverter's mean delay at tt
+xtgp clk2x vss clk_p vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xsp1 clk_n clk_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a third of the input stage, holds clk_n and clk_p complementary
+xsn1 clk_n clk_p vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsp2 clk_p clk_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsn2 clk_p clk_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* select flops
-* dfrbp_1 is enough, because the flops only steer the phase gates and never set an LO edge
-* ar toggles on ck and af copies it on ckb; they only steer the phase gates and settle while the
-* clock input of the gates they enable is low, so their clock-to-Q never reaches an LO edge
-xfr ck ar_n rst_n vss vss vdd vdd ar ar_n sky130_fd_sc_hd__dfrbp_1
-xff ckb ar rst_n vss vss vdd vdd af af_n sky130_fd_sc_hd__dfrbp_1
+* ck and ckb buffers
+xckp ck clk_n vdd vdd sky130_fd_pr__pfet_01v8 w=13 l=0.15 nf=4 ad=1.885 as=2.827 pd=14.16 ps=21.24 $ four phase gates and two latches, about 100 fF
+xckn ck clk_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xckbp ckb clk_p vdd vdd sky130_fd_pr__pfet_01v8 w=13 l=0.15 nf=4 ad=1.885 as=2.827 pd=14.16 ps=21.24 $ same as ck
+xckbn ckb clk_p vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* 25% phases, inverted
-* nand3_2 drives the inv_2 at the head of each driver with fan-out near 2, keeping the gate delay short
-* every phase edge comes from a ck or ckb edge, so the windows are set by clk2x alone
-xg0 ck af_n rst_n vss vss vdd vdd l0b sky130_fd_sc_hd__nand3_2
-xg1 ckb ar rst_n vss vss vdd vdd l1b sky130_fd_sc_hd__nand3_2
-xg2 ck af rst_n vss vss vdd vdd l2b sky130_fd_sc_hd__nand3_2
-xg3 ckb ar_n rst_n vss vss vdd vdd l3b sky130_fd_sc_hd__nand3_2
-xgt ck af_n rst_n vss vss vdd vdd ltb sky130_fd_sc_hd__nand3_2
-* balance gate keeps ckb's load equal to ck's
-xgx ckb ar rst_n vss vss vdd vdd nc_balance sky130_fd_sc_hd__nand3_2
+* ck and ckb cross together
+* The inverter and the transmission gate drift apart over the corners; this pair pulls the crossings back
+* together, which holds the phase centres within about half a degree.
+xcp1 ck ckb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a third of the buffer
+xcn1 ck ckb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcp2 ckb ck vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcn2 ckb ck vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* quadrature divider, two static latches in a toggle loop
+* Latch A is open while ck is high and sets ar = not af; latch B is open while ckb is high and copies ar
+* into af. Each select settles within two stages of the edge that opens its latch, far inside the
+* half period before the clock that it gates, and never while that clock is still falling.
+xrst rst_n vss vss vdd vdd rst sky130_fd_sc_hd__inv_1
+
+* latch A, reset to ar = 0
+xap1 a_up1 af vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ three in series, settles the hold node in about 100 ps at ss_cold
+xap2 a_up2 rst a_up1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xap3 a_hold ckb a_up2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xan1 a_hold ck a_down vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xan2 a_down af vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xan3 a_down rst vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xakp1 a_kup ar_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ keeper, smallest size, only holds the node
+xakp2 a_hold ck a_kup vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xakn1 a_hold ckb a_kdown vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xakn2 a_kdown ar_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xarnp ar_n a_hold vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives three selects and the next buffer
+xarnn ar_n a_hold vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xarp ar ar_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as ar_n
+xarn ar ar_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* latch B
+xbp1 b_up a_hold vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same drive as latch A
+xbp2 b_hold ck b_up vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbn1 b_hold ckb b_down vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbn2 b_down a_hold vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbkp1 b_kup af vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ keeper, smallest size
+xbkp2 b_hold ckb b_kup vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xbkn1 b_hold ck b_kdown vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbkn2 b_kdown af vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xafp af b_hold vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives three selects, latch A and clk_cal's divider
+xafn af b_hold vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xafnp af_n af vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as af
+xafnn af_n af vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* 25% phases
+* Each clock drives four gates, two of them selected in every half period, so ck and ckb see the same
+* load whichever phase is next. rst_n disables every gate, so the LO outputs stay low during reset.
+xg0 ck af_n rst_n gate0 vdd vss lo_gate
+xg1 ckb ar rst_n gate1 vdd vss lo_gate
+xg2 ck af rst_n gate2 vdd vss lo_gate
+xg3 ckb ar_n rst_n gate3 vdd vss lo_gate
+xgt ck af_n rst_n gate_tx vdd vss lo_gate
+xgd ck af rst_n balance_ck vdd vss lo_gate
+xgx ckb ar rst_n balance_ckb1 vdd vss lo_gate
+xgy ckb ar_n rst_n balance_ckb2 vdd vss lo_gate
 
 * phase drivers
-xd0 l0b lo0 vdd vss lo_driver
-xd1 l1b lo1 vdd vss lo_driver
-xd2 l2b lo2 vdd vss lo_driver
-xd3 l3b lo3 vdd vss lo_driver
+xd0 gate0 lo0 vdd vss lo_driver
+xd1 gate1 lo1 vdd vss lo_driver
+xd2 gate2 lo2 vdd vss lo_driver
+xd3 gate3 lo3 vdd vss lo_driver
 
 * lo_tx, a copy of the lo0 path
-* its dummy gate load equals lo0's switch gates, so lo_tx tracks lo0 at the switches over the corners
-xdt ltb lo_tx vdd vss lo_driver
-xmt vss lo_tx vss vss sky130_fd_pr__nfet_01v8_lvt w=400 l=0.15 nf=20 ad=58 as=58 pd=480 ps=480
+xdt gate_tx lo_tx vdd vss lo_driver
+xmt vss lo_tx vss vss sky130_fd_pr__nfet_01v8_lvt w=250 l=0.15 nf=12 ad=36.25 as=42.292 pd=253.48 ps=295.727 $ with 100 fF at the pin, lo0's switch gates and wire
 
-* clk_cal = f_LO/16, ripple divider on ar
-* smallest reset flops, because the first toggles at 400 MHz with margin and each later one at half the rate
-xc1 ar c1_n rst_n vss vss vdd vdd c1 c1_n sky130_fd_sc_hd__dfrbp_1
-xc2 c1 c2_n rst_n vss vss vdd vdd c2 c2_n sky130_fd_sc_hd__dfrbp_1
-xc3 c2 c3_n rst_n vss vss vdd vdd c3 c3_n sky130_fd_sc_hd__dfrbp_1
-xc4 c3 c4_n rst_n vss vss vdd vdd c4 c4_n sky130_fd_sc_hd__dfrbp_1
-xcb c4 vss vss vdd vdd clk_cal sky130_fd_sc_hd__buf_2
+* clk_cal = f_LO/4, ripple divider on af
+xc1 af c1_n rst_n vss vss vdd vdd c1 c1_n sky130_fd_sc_hd__dfrbp_1
+xc2 c1 c2_n rst_n vss vss vdd vdd clk_cal c2_n sky130_fd_sc_hd__dfrbp_1
 
 .ends lo_gen
 
+* NAND of clock, select and enable
+* The slow fall through three nfets against a fast rise through one pfet turns each phase on about 20 ps
+* after its neighbour turns off, at every corner, so the rest of the path can have matched edges.
+.subckt lo_gate ck sel en out vdd vss
+xpc out ck vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ fast turn-off of the phase
+xps out sel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds an unselected gate high
+xpe out en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the gate high in reset
+xnc out ck mid1 vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ sets the non-overlap
+xns mid1 sel mid2 vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xne mid2 en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends lo_gate
+
+* tapered driver, matched edges
 .subckt lo_driver in out vdd vss
-xs1 in vss vss vdd vdd s1 sky130_fd_sc_hd__inv_2
-* pre-driver, fan-out of about 4 into the output stage
-xpp s2 s1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=2.32 pd=20.6 ps=20.6
-xpn s2 s1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=10.6 ps=10.6
-* output stage for about 0.9 pF of switch gates and wire a phase
-* the pull-up is kept weaker than the pull-down so each rising edge lands after its neighbour's fall
-xop out s2 vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=11.6 pd=102.6 ps=102.6
-xon out s2 vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=5.8 pd=51.6 ps=51.6
+xp1 s1 in vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74 $ 18 and 6 um rise as fast as they fall
+xn1 s1 in vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+xp2 s2 s1 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ fan-out about 5 into the output stage
+xn2 s2 s1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xp3 out s2 vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54 $ equal drive up and down, 50 to 70 ps edges on a phase's switch gates with 30% more dump load
+xn3 out s2 vss vss sky130_fd_pr__nfet_01v8 w=44 l=0.15 nf=10 ad=6.38 as=7.656 pd=46.9 ps=56.28
 .ends lo_driver

@@ -1,10 +1,10 @@
 * sicrx LO generator on its real loads
 .include $ROOT/spice/sicrx.spice
 
-* bypass skips devices whose terminals did not move; it cuts the run by about a third
 .option bypass=1
 
 .param flo=400e6
+.csparam flo={flo}
 
 * supply and reference current
 vdd vdd 0 {vdd}
@@ -46,17 +46,18 @@ clotx lo_tx 0 100f
 set num_threads=1
 save v(vdd) i(vdd) v(xdut.xcore.lo0) v(xdut.xcore.lo1) v(xdut.xcore.lo2) v(xdut.xcore.lo3) v(lo_tx) v(clk_cal)
 echo "lo_gen: transient to 31 ns"
-* A 10 ps step limit keeps the crossings within 0.1 ps of an unlimited run at a tenth of its time.
+* A 10 ps step limit keeps the crossings within about 0.2 ps of a run without one, which takes seven
+* times as long.
 tran 1p 31n 0 10p
 
 let half = 0.5*v(vdd)[0]
-let period = 1/400e6
+let period = 1/flo
 let quarter = period/4
 let degree = 360/period
 let failed = 0
 
-* Every meas goes to meas.log, so the figures below are the only name = value lines.
-* A failed meas leaves the vector at the -1 set before it.
+* Every meas goes to meas.log, so the figures below are the only name = value lines. Each vector is
+* set to an impossible value before its meas, because a failed meas leaves the vector as it was.
 
 * Phases in two LO periods after the first 20 ns
 let window_min = 1

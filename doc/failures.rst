@@ -196,3 +196,31 @@ Phase margin of the vref loop
 Drive starting from ground
    The follower's gate started at 0 V and took about 80 ns to reach its threshold. A quarter of the
    drive capacitance returns to the supply, so that the ramp lifts the drive node with it.
+
+Second cut: LO generator
+------------------------
+
+Kit flops too slow at ss_cold
+   With matched edges the divider's kit flops (dfrbp) stuck at ss_cold: clock-to-Q of 420 to
+   500 ps plus setup exceeds clk2x's 625 ps half period, so af never toggled and lo0 never fired.
+   Kit latches left 90 ps of margin. The divider is now two static latches of sized transistors.
+
+Phases overlapping
+   An early sizing overlapped adjacent phases by 25 to 45 ps at ss_cold, because PMOS-driven edges
+   slow by about 1.5 times there against 1.2 for NMOS-driven ones. The driver stages are balanced
+   and the non-overlap is set in the phase gate's three-high NMOS stack alone.
+
+Window centres drifting apart
+   The inverter that makes ck and the transmission gate that makes ckb drift apart over the
+   corners, and the centre spacing reached 1.05 to 1.3 degrees at ss_cold. A small cross-coupled
+   pair between ck and ckb holds it to 0.56 degrees.
+
+lo_tx late on the real load
+   A dummy load tuned in a reduced deck left lo_tx 1.8 (tt) to 2.3 (ss_cold) degrees late in the
+   whole circuit. The dummy is now tuned on the whole circuit, and lo_tx's offset moves by about
+   0.01 degree per um of dummy or of lo0's switch gates, so it is retuned whenever the canceller's
+   gate load changes.
+
+Stray figures from the lo_gen bench
+   ngspice prints every ``meas`` as ``name = value``, and the sign-off read those as figures. The
+   bench sends its measurements to a log of its own and prints only its figures.

@@ -54,11 +54,11 @@ xnet_in inin vref rx_network
 xnet_q inq vref rx_network
 xnet_qn inqn vref rx_network
 
-* Canceller banks at full code, a switched-capacitor load of 1 / (2 f_LO 31 Cu)
-rci ini vref 350
-rcin inin vref 350
-rcq inq vref 350
-rcqn inqn vref 350
+* Canceller banks at full code, a switched-capacitor load of 1 / (2 f_LO 31 Cu) with Cu = 86 fF
+rci ini vref 470
+rcin inin vref 470
+rcq inq vref 470
+rcqn inqn vref 470
 
 .control
 * Idle point from a transient
@@ -87,7 +87,7 @@ set pm_diff = 1e9
 set pm_cm = 1e9
 set pm_vref = 1e9
 set zt_full = 0
-foreach rcan 350 1e9
+foreach rcan 470 1e9
   alter rci = $rcan
   alter rcin = $rcan
   alter rcq = $rcan

@@ -17,10 +17,11 @@ R_SOURCE = 50.0
 F_LO = 400e6
 
 # canceller as drawn in spice/canceller.spice, TIA feedback as in spice/tia.spice
-CS = 3.6e-12
-CU = 115e-15
+CS = 6.5e-12
+CU = 86e-15
 BANK = 31.5 * CU
-R_SAMPLE = 138.0 + 25.0 + 15.0
+# Rx, the port's 25 ohm (source and off-chip termination in parallel) and the 60 um sampling switch
+R_SAMPLE = 92.0 + 25.0 + 10.0
 WINDOW = 0.25 / F_LO
 RF = 5.5e3
 MAGNITUDE = 16

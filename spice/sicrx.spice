@@ -12,7 +12,7 @@ xki out_in out_ip bclk cmp_i vdd vss comparator
 xkq out_qn out_qp bclk cmp_q vdd vss comparator
 
 * buffers from the calibration logic
-* buf_2 drives a bit's code-switch gates (about 0.2 pF for bit 4 across two banks) within a few ns
+* buf_2 is ample for the canceller's code decoders, whose static selects settle long before a decision
 xb0 ci0 vss vss vdd vdd bci0 sky130_fd_sc_hd__buf_2
 xb1 ci1 vss vss vdd vdd bci1 sky130_fd_sc_hd__buf_2
 xb2 ci2 vss vss vdd vdd bci2 sky130_fd_sc_hd__buf_2

@@ -4,39 +4,91 @@ CI time
 Cost of the whole circuit
 -------------------------
 
-One microsecond of the whole circuit's transient (every block as transistors, the FSM in Icarus
-through d_cosim) costs about 660 CPU-seconds at tt on this machine. That figure comes from 100 ns
-of the closed-loop deck after a DC supply (66 s, 3,905 time points, about 4.8 Newton iterations a
-point), with ``bypass = 1`` and ``xtrtol = 7``. Without those two options the same 100 ns took
-187 s. The supply ramp itself is slower, about 6 CPU-seconds a nanosecond for the first 40 ns,
-because every block passes through weak inversion.
+Every whole-circuit bench but ``startup`` starts from the DC operating point, so the 20 ns supply
+ramp, which costs about ten times the steady state, is paid once a corner. The plan's figure of
+700 CPU-seconds a microsecond held for a machine with few other runs. With seven or eight ngspice
+runs sharing the 8-core machine, as in a sign-off run, the same decks took 1.2 to 1.5 CPU-seconds
+a nanosecond, and the closed-loop calibration about 1.6.
 
-Most of the load time goes to the canceller's 232 switches and the LO generator's flops, gates and
-drivers. The kit's inv_16 cell is 32 transistors, so the last two driver stages are drawn as two
-sized transistors each, which cut lo_gen alone from 2 s to 0.3 s a nanosecond.
+Per bench
+---------
 
-Against the plan
-----------------
+The table gives each bench's CPU time a corner from the runs made while the second cut was built
+(``signoff sim`` of each bench at each corner, on the committed blocks, with other simulations
+sharing the machine). The final CI run prints its own times in its log; they are not copied
+here.
 
-The plan budgeted 15 CPU-minutes for ``closed_loop``. The run is 3.8 us of transient and took
-73 CPU-minutes in CI, five times the budget: the calibration itself, with the comparators clocked
-and the codes stepping, runs slower than the 660 CPU-seconds a microsecond measured before it. The plan's ``cancel`` and ``codemap`` benches need about 5 us of transient a corner each
-when every bit vector, sign and carry is taken with its transmitter-off run at 120 ns a segment,
-which is about 55 CPU-minutes a corner against a budget of 10. Neither is built yet; both stand in
-``signoff/pending``.
+.. list-table::
+   :header-rows: 1
 
-The whole CI run
-----------------
+   * - Bench
+     - Budget (CPU-minutes a corner)
+     - tt
+     - ss_cold
+     - ff_hot
+     - Simulated time
+   * - ``startup``
+     - 12
+     - 14.4
+     - 13.8
+     - 15.2
+     - 600 ns from a 20 ns ramp
+   * - ``closed_loop``
+     - 30
+     - 43.2
+     - 43.2
+     - 42.7
+     - 1.7 us (now 1.55 us)
+   * - ``codemap``
+     - 25
+     - 21.0
+     - 19.7
+     - 23.9
+     - about 0.95 us in three runs
+   * - ``cancel``
+     - 15
+     - CANCEL_TT
+     - CANCEL_SS
+     - CANCEL_FF
+     - 0.9 us in four runs
+   * - ``rf`` (both LO frequencies)
+     - 7 each
+     - 20.0
+     - 21.4
+     - not timed
+     - 580 ns each
+   * - ``lo_gen``
+     - none
+     - 1.5
+     - 1.6
+     - 1.7
+     - 31 ns
+   * - ``tia``, ``noise``
+     - 1 each
+     - under 1
+     - under 1
+     - under 1
+     - AC and .noise
+   * - ``comparator``
+     - 0.5 a sample
+     - 30 samples at tt
+     -
+     -
+     - slow ramp
+   * - ``fsm``
+     - 1
+     - 0.4
+     -
+     -
+     - Icarus
 
-One run of ``.ci/run`` on a clean clone of commit f6c6c06 with an empty HOME on this 8-core machine
-took 79 minutes of wall time, against the 60 minutes allowed and the 30 aimed at. The sign-off's
-spec group took 4,375 s, and ``closed_loop`` alone set that time: it ran from the start on one core
-for 73 minutes, while the six ``rf`` runs (about 15 minutes each), the 30 comparator samples, the
-``tia``, ``noise`` and ``fsm`` benches shared the other seven cores and finished within the first
-30 minutes. Installing, building the FSM and the tests take under a minute. A second run, of the
-commit that listed the S11 miss, took 3,890 s for the sign-off (65 minutes) and ended
-``SIGNOFF OPEN``.
+``closed_loop`` runs 40% over its budget and sets the length of the sign-off: its three corners
+start first and run for about 45 minutes each, while the other benches share the remaining
+cores. ``startup`` and ``rf`` run about 20% and 40% over. The sum is about 360 CPU-minutes, 45
+minutes on 8 cores if the runs pack perfectly, against the plan's aim of 240. A 2-core machine
+would need about 3 hours, over CI's 120-minute limit. Shorter decisions (the first trial alone
+needs the full settling) or a faster TIA would shorten the closed loop; neither is done.
 
-``closed_loop`` therefore exceeds its budget, and the CI run exceeds 60 minutes. Cutting the run
-means cutting the closed-loop transient's cost: fewer devices in the canceller's switch array, or a
-shorter settle wait in a faster logic clock, each of which changes the design and is not done yet.
+The runs in this table were made on blocks that were still changing: ``closed_loop`` at tt ran on
+an earlier canceller draft, and at ss_cold and ff_hot on the committed canceller with lo_tx's
+earlier dummy load.

@@ -224,3 +224,50 @@ lo_tx late on the real load
 Stray figures from the lo_gen bench
    ngspice prints every ``meas`` as ``name = value``, and the sign-off read those as figures. The
    bench sends its measurements to a log of its own and prints only its figures.
+
+Second cut: canceller and its benches
+-------------------------------------
+
+Charge that settles with the TIA
+   The code map was meant to be read from the canceller's charge into the summing nodes, which
+   was expected to settle in a few LO cycles. It does not: the canceller's output conductance
+   (about 0.85 mS at full code) sees the summing node move while the TIA settles, so after a large
+   code step the charge is off by 3 to 5% for 30 to 40 ns. The codemap bench orders its codes so
+   that steps stay small, refers each window's charge to the node voltage that it would settle at,
+   with a conductance that follows the units' switched-capacitor structure, and holds one code
+   for 90 ns in each run to anchor the correction.
+
+Charge integrated over the written points
+   A trapezoid over the written waveform was off by several uA, because it misses the charge of
+   the backward-Euler steps that ngspice takes at every breakpoint. The simulator now integrates
+   the sensed current itself, into 1 pF.
+
+Full scale that follows the resistor corner badly
+   With Rx at 69 ohm, about half of it was the resistor's contact ends, which do not follow the
+   poly corner, and the port's 25 ohm does not either, so the full scale spread from 0.92 A_FR
+   (ff_hot) to 1.03 (ss_cold). Rx is now 92 ohm, drawn wide so that the ends are a fifth of it.
+
+Unsettled unit switches at ss_cold
+   With 86 fF units on 0.84 and 1.5 um switches the full scale at ss_cold was 3.5% low. The share
+   and unselected switches are now 1.26 um a Cu and the dump and select switches 2.25 um a Cu.
+
+Phase lead capacitor across Rx
+   A 150 fF capacitor across Rx, meant to advance the sampler's phase, turned ss_cold by -0.8
+   degree and barely moved ff_hot. It was taken out.
+
+Codes applied before the carrier's phase has locked
+   The bench's carrier takes its phase from lo_tx through a 10 ns filter, which needs about 40 ns
+   to lock; a code applied from time zero rotated for 60 ns and broke the conductance fit at
+   ff_hot. Every run now starts with 40 ns at code zero.
+
+Holds too short for the output map
+   The 2 by 2 map from summing-node current to output volts, taken from a 60 ns hold, was biased by
+   up to 8% at ss_cold, because the TIA output still drifts 60 to 90 ns after a step. The holds are
+   now 90 ns.
+
+Still open
+   The canceller's full scale is 1.080 A_FR at tt and 1.10 at ss_cold, at and over the plan's 1.08,
+   and the code map's fit error (0.54% at tt, 0.87% at ss_cold in the helper runs) is over the 0.5%
+   that the definition allows; a Cu of 78 to 80 fF is the next step and is not simulated. The
+   canceller's I axis lies 3.6 to 7.9 degrees off the comparators' I axis, which limits one pass to
+   about 22 dB in the closed loop.

@@ -11,39 +11,61 @@ from 1.62 to 1.98 V at -20 to 85 C with the LO at 400 MHz.
  leak, 50 ohm --> rf --[rx_mixer: 4 LVT switches, Cbb, Rb divider]-----+--> vg_i+/- --[tia I]--> out_i+/- --[comparator]--> cmp_i --+
                                                                         |                                                           |
  replica ------> tx --[canceller: Rx, 4 Cs samplers, I and Q banks,  ---+--> vg_q+/- --[tia Q]--> out_q+/- --[comparator]--> cmp_q --+
-                       sign crossbars]             [vref_gen]: vref, TIA bias                                                       |
- clk2x --------> [lo_gen: divider, 25% phases, drivers] --> lo0..lo3, lo_tx, clk_cal = f_LO/16 --> [cal_fsm] <--------------------+
+                       per-unit sign switches]     [vref_gen]: vref, TIA bias                                                       |
+ clk2x --------> [lo_gen: divider, 25% phases, drivers] --> lo0..lo3, lo_tx, clk_cal = f_LO/4  --> [cal_fsm] <--------------------+
                                                                           code_i, code_q, half, cmp_clk <--+
 ```
 
 ## Results
 
 Every figure below is from the schematic (no block is drawn yet) and names its bench and corner.
-A CI run leaves its own table in `build/signoff/sicrx/spec/table.md`.
+They come from `signoff sim` runs of single benches made while this cut was built, on the blocks
+named under the table; a CI run leaves its own table in `build/signoff/sicrx/spec/table.md`.
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench | Source |
-| --- | --- | --- | --- | --- | --- | --- |
-| Cancellation after on-chip calibration (`cancel_closed_loop`), 3/4-range leak at 45 degrees | at least 20 dB | 43.2 dB | | | `closed_loop` | schematic |
-| Conversion gain, 400 MHz LO | at least 20 dB | 20.0 dB | 23.2 dB | 22.2 dB | `rf` | schematic |
-| S11, 400 MHz LO | at most -8 dB | -13.7 dB | -7.3 dB (missed) | -16.9 dB | `rf` | schematic |
-| S11, 100 MHz LO | at most -8 dB | -11.0 dB | -9.5 dB | -11.1 dB | `rf` | schematic |
-| NF rise at magnitude 16 (estimate) | at most 1.5 dB | 0.20 dB | 0.27 dB | 0.08 dB | `noise` | schematic |
-| TIA baseband pole | at least 10 MHz | 14.8 MHz | 12.1 MHz | 18.4 MHz | `tia` | schematic |
-| TIA phase margin, differential loop | at least 55 deg | 62.8 deg | 67.8 deg | 57.6 deg | `tia` | schematic |
-| TIA phase margin, common-mode loop | at least 55 deg | 73.7 deg | 75.1 deg | 76.3 deg | `tia` | schematic |
-| Comparator offset, sigma of 30 samples | at most 4 mV | 2.21 mV | | | `comparator` | schematic |
-| FSM bench failures | 0 | 0 | | | `fsm` | RTL in Icarus |
-| FSM outputs unknown after reset | 0 | 0 | | | `fsm` | RTL in Icarus |
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+| --- | --- | --- | --- | --- | --- |
+| Cancellation after on-chip calibration, 3/4-range leak at 45 degrees | at least 20 dB | 21.7 dB (a) | 22.2 dB | 21.6 dB | `closed_loop` |
+| Cancellation at the stand-in's calibrated code | at least 20 dB | CANCEL_ROW | | | `cancel` |
+| Start-up with the LO running (`started`) | 1 | 1 | 1 | 1 | `startup` |
+| Largest step of the code map | at most 4% | 3.56% | 3.85% | 3.42% (b) | `codemap` |
+| Smallest step of the code map | at least 0 | 3.42% | 3.49% | 3.16% (b) | `codemap` |
+| I/Q rotation against the receive path | at most 3 deg | 0.52 deg | 1.22 deg | 2.50 deg (b) | `codemap` |
+| Conversion gain, 400 MHz LO | at least 20 dB | 22.5 dB (c) | 22.0 dB | RF_FF_GAIN | `rf` |
+| S11, 400 MHz LO | at most -8 dB | -13.0 dB (c) | -12.9 dB | RF_FF_S11_400 | `rf` |
+| S11, 100 MHz LO | at most -8 dB | -11.0 dB (c) | -11.0 dB | RF_FF_S11_100 | `rf` |
+| NF rise at magnitude 16 (estimate) | at most 1.5 dB | 0.41 dB | 0.42 dB | 0.37 dB | `noise` |
+| TIA baseband pole | at least 10 MHz | 15.1 MHz | 12.5 MHz | 18.3 MHz | `tia` |
+| TIA phase margin, differential loop | at least 55 deg | 67.3 deg | 71.1 deg | 63.8 deg | `tia` |
+| TIA phase margin, common-mode loop | at least 55 deg | 73.7 deg | 75.1 deg | 76.3 deg | `tia` |
+| Comparator offset, sigma of 30 samples | at most 4 mV | 2.21 mV (d) | | | `comparator` |
+| FSM bench failures | 0 | 0 | | | `fsm` (RTL in Icarus) |
+| FSM outputs unknown after reset, one and three passes | 0 | 0 | | | `fsm` (RTL in Icarus) |
 
-All figures come from one CI run (`.ci/run` on a clean clone of commit f6c6c06, 2026-12-19), which
-simulated every corner that each row names; an empty cell is a corner that the row does not
-cover. In that run the closed-loop calibration found I code -17 and Q code +15 in 3.02 us from
-enable, reduced the baseband vector from 1059 mV to 7.4 mV, and printed 8.3 mV of vref ripple,
-15.5 mW of supply power with the transmitter on, and a skew of 6 ps (0.9 degree) between the loaded
-lo_tx pin and lo0 at the switches. The cancellation, canceller map, model, mismatch and flow rows
-have no bench yet. The frozen-phase noise figure itself (22 dB at tt) is only the reference for the
-rise; it is not the receiver's noise figure, which needs a periodic noise analysis that ngspice does
-not have.
+(a) On an earlier draft of the canceller; ss_cold and ff_hot ran on the committed canceller with an
+earlier lo_tx dummy load (lo_gen of commit 124ab5f). (b) From an earlier plan of the codemap runs
+(60 ns holds); tt and ss_cold ran on the committed bench. (c) On the first cut's LO generator;
+ss_cold ran on the repaired one. (d) From the first landing's CI run; the comparator is unchanged.
+An empty cell is a corner that the row does not cover.
+
+In the closed-loop runs the calibration took 1.125 us from enable at every corner, the first trial
+settled to a quarter LSB within 42 to 55 ns (the FSM allows 60 ns), the codes were I -13 to -15 and
+Q +15 to +16, vref's mean with the LO running was 447 mV (tt), 424 mV (ss_cold) and 468 mV
+(ff_hot), lo_tx's centre sat within 0.6 degree of lo0's window centre at ss_cold and ff_hot, and the
+supply power was 15.4 mW at tt. The code-zero vector is taken with the transmitter 10 dB low and
+scaled; at tt the full-level vector and the scaled one agreed within 0.03 dB (closed-loop run on the
+earlier canceller draft). The last SAR decision on each axis falls near the comparator's threshold,
+so one run's residue is chance within about half an LSB an axis: for the 3/4-range leak at 45
+degrees the quantisation alone bounds the cancellation near 29 dB. The measured 21.6 to 22.2 dB
+is set mostly by the canceller's I axis, which lies 3.6 to 7.9 degrees off the comparators' I axis
+(`lo_axis_angle_deg` in codemap), so one I-then-Q pass leaves a residue; the FSM's multi-pass mode
+(two passes hold 20 dB up to 20 degrees in the FSM bench) is built but the closed loop runs one pass.
+
+The LO generator's own bench gives windows of 590 to 611 ps (0.944 to 0.978 T/4), a gap of 18 to
+27 ps between neighbouring phases, window centres within 0.56 degree of quadrature and lo_tx's
+centre within 0.6 degree of lo0's at every corner, with clk_cal at 100 MHz (lo_gen bench of commit
+124ab5f). In the codemap runs the canceller's full scale was 1.080 A_FR (tt), 1.10 (ss_cold) and
+1.03 (ff_hot) against the plan's window of 0.95 to 1.08, and its compression 2.0 to 2.9% at full
+code. The start-up bench settles vref within 2% by 302 to 363 ns after the ramp.
 
 Rows that are not met or not built yet are listed in `signoff/pending`, with the reason; CI prints
 that list.
@@ -55,8 +77,8 @@ The project needs `signoff`, the sign-off tool of this workplace, together with 
 pytest. Only a run of `signoff run signoff/sicrx.toml` whose last line is `SIGNOFF PASS` is signed
 off; the current state is `SIGNOFF OPEN`, because the rows in `signoff/pending` are open.
 
-Run the closed-loop calibration at the typical corner and print its figures (about 75 minutes of
-one core):
+Run the closed-loop calibration at the typical corner and print its figures (about 45 minutes of
+one core on a loaded machine):
 
     make fsm closed-loop
 
@@ -71,28 +93,42 @@ sign-off, and prints the open items.
 
 | Folder | Contents |
 | --- | --- |
-| `spice/` | one block a file: `lo_gen`, `rx_mixer`, `canceller`, `tia`, `vref_gen`, `comparator`, and the top level `sicrx` |
-| `benches/` | ngspice decks: `closed_loop`, `rf`, `noise`, `tia`, `comparator` |
+| `spice/` | one block a file: `lo_gen`, `rx_mixer`, `canceller`, `tia`, `vref_gen`, `comparator`, and the top level `sicrx` with its analog core `sicrx_core` |
+| `benches/` | ngspice decks: `startup`, `closed_loop`, `rf`, `noise`, `lo_gen`, `tia`, `comparator` |
 | `rtl/`, `model/`, `tb/` | the calibration FSM, its real-number stand-in and its Icarus benches |
-| `sicrx/` | Python measurement that reads what ngspice wrote and prints the figures |
+| `sicrx/` | Python measurement: the posts of the decks and the `codemap` and `cancel` command benches |
 | `tests/` | pytest tests of `sicrx/`; inputs in `tests/cases/` |
-| `signoff/` | the configuration, the copy of the locked limits and the pending list |
+| `signoff/` | the configuration, the copies of the locked limits and the pending list |
 | `doc/` | design review table, failure notes and CI time |
 
 ## How the benches work
 
-The whole-circuit benches start from a supply ramp, feed clk2x through 50 ohm and load lo_tx with
-100 fF. The transmitter's phase is referred to the loaded lo_tx pin: a bench track-and-hold
-samples the carrier's phase at each rising edge of lo_tx at half supply, and the carrier peaks a
-quarter window (T/8) later, which is the centre of the lo0 window when lo_tx and lo0 are aligned. `closed_loop` prints the measured skew
-between lo_tx and lo0 at the switches. The off-chip coupling of both ports is modelled as settled:
-the sources and the replica port's 50 ohm termination return to a copy of vref, because the real
-coupling capacitors would take 20 us to charge through the 20 kohm port bias.
+`startup` is the only bench that ramps the supply. It runs the whole circuit for 600 ns from a
+20 ns ramp with the LO running and the FSM idle, and reports `started = 1` when vref, both TIA
+output common modes and the five bias lines sit inside their windows for the last 200 ns. Every
+other whole-circuit bench starts from the DC operating point and fails unless vref (0.40 to
+0.50 V) and both output common modes (0.60 to 1.00 V) are inside their windows at time zero.
 
-In `closed_loop` the baseband vector is the mean of the differential outputs over 16 whole LO
-cycles after settling, less the same mean with the transmitter off at the same code. The
-code-zero vector is taken inside the FSM's 0.5 us start wait, which holds the codes at zero, and
-the post script checks that they are.
+Both ports are coupled by 100 pF capacitors, which the operating point leaves at their settled
+voltage. The replica's 50 ohm termination sits on the source side of its capacitor, as the radio's
+coupler is terminated off chip. clk2x comes through 50 ohm and lo_tx carries 100 fF. The
+transmitter is phased against the centre of the loaded lo_tx pulse: bench track-and-holds sample
+the carrier's phase at lo_tx's rising and falling half-supply crossings, and the carrier peaks at
+their mean.
+
+In `closed_loop` the transmitter and the FSM's enable come on together, with the transmitter 10 dB
+low. The code-zero vector is taken in the FSM's 200 ns start wait, which holds the codes at zero,
+and is scaled by 10 dB, because at full level it clips the TIA at ss_cold. The transmitter then
+steps to full level before the first comparator decision. Each baseband vector is the mean of the
+differential outputs over 16 whole LO cycles at least 80 ns after its event, less the same mean
+with the transmitter off at the same code.
+
+`codemap` and `cancel` leave out the comparators and the FSM. They run `sicrx_core` in up to four
+ngspice runs at a time (`SICRX_JOBS`, one in CI, where the sign-off already fills every core), each
+in its own folder, and read the canceller's charge into the summing nodes through current sensors
+that ngspice integrates. `cancel` fits the canceller at its corner, calibrates the FSM's RTL around
+the real-number stand-in in Icarus (`tb/cal_search_tb.sv`), and then runs the calibrated code and
+code zero with the transmitter on and off.
 
 The noise figure is an estimate: each LO phase is a `.noise` run with that phase's switches held
 on, and the canceller's charge-sampled noise (Rx and port noise integrated on Cs), which no frozen

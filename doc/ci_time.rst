@@ -42,20 +42,20 @@ here.
    * - ``codemap``
      - 25
      - 21.0
-     - 19.7
-     - 23.9
+     - 28.9
+     - 32.3
      - about 0.95 us in three runs
    * - ``cancel``
      - 15
-     - CANCEL_TT
-     - CANCEL_SS
-     - CANCEL_FF
+     - 26.3
+     - 23.4
+     - 25.3
      - 0.9 us in four runs
    * - ``rf`` (both LO frequencies)
      - 7 each
      - 20.0
      - 21.4
-     - not timed
+     - 28.7
      - 580 ns each
    * - ``lo_gen``
      - none

@@ -267,7 +267,7 @@ Holds too short for the output map
 
 Still open
    The canceller's full scale is 1.080 A_FR at tt and 1.10 at ss_cold, at and over the plan's 1.08,
-   and the code map's fit error (0.54% at tt, 0.87% at ss_cold in the helper runs) is over the 0.5%
+   and the code map's fit error (0.54% at tt, 0.87% at ss_cold) is over the 0.5%
    that the definition allows; a Cu of 78 to 80 fF is the next step and is not simulated. The
-   canceller's I axis lies 3.6 to 7.9 degrees off the comparators' I axis, which limits one pass to
+   canceller's I axis lies 3.6 to 6.9 degrees off the comparators' I axis, which limits one pass to
    about 22 dB in the closed loop.

@@ -25,14 +25,16 @@ named under the table; a CI run leaves its own table in `build/signoff/sicrx/spe
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 | --- | --- | --- | --- | --- | --- |
 | Cancellation after on-chip calibration, 3/4-range leak at 45 degrees | at least 20 dB | 21.7 dB (a) | 22.2 dB | 21.6 dB | `closed_loop` |
-| Cancellation at the stand-in's calibrated code | at least 20 dB | CANCEL_ROW | | | `cancel` |
+| Cancellation at the stand-in's calibrated code | at least 20 dB | 25.5 dB | 22.5 dB | 21.5 dB | `cancel` |
+| Model against transistors, canceller vector at the calibrated code | at most 0.5 dB, 3 deg | 0.05 dB, 0.15 deg | 0.17 dB, 0.13 deg | 0.04 dB, 0.07 deg | `cancel` |
+| Supply power with the LO at 400 MHz (no comparators or code buffers) | at most 26 mW | 15.8 mW | | | `cancel` |
 | Start-up with the LO running (`started`) | 1 | 1 | 1 | 1 | `startup` |
-| Largest step of the code map | at most 4% | 3.56% | 3.85% | 3.42% (b) | `codemap` |
-| Smallest step of the code map | at least 0 | 3.42% | 3.49% | 3.16% (b) | `codemap` |
-| I/Q rotation against the receive path | at most 3 deg | 0.52 deg | 1.22 deg | 2.50 deg (b) | `codemap` |
-| Conversion gain, 400 MHz LO | at least 20 dB | 22.5 dB (c) | 22.0 dB | RF_FF_GAIN | `rf` |
-| S11, 400 MHz LO | at most -8 dB | -13.0 dB (c) | -12.9 dB | RF_FF_S11_400 | `rf` |
-| S11, 100 MHz LO | at most -8 dB | -11.0 dB (c) | -11.0 dB | RF_FF_S11_100 | `rf` |
+| Largest step of the code map | at most 4% | 3.56% | 3.85% | 3.49% | `codemap` (b) |
+| Smallest step of the code map | at least 0 | 3.42% | 3.49% | 3.28% | `codemap` (b) |
+| I/Q rotation against the receive path | at most 3 deg | 0.52 deg | 1.22 deg | 0.65 deg | `codemap` (b) |
+| Conversion gain, 400 MHz LO | at least 20 dB | 22.5 dB (c) | 22.0 dB | 22.7 dB | `rf` |
+| S11, 400 MHz LO | at most -8 dB | -13.0 dB (c) | -12.9 dB | -19.6 dB | `rf` |
+| S11, 100 MHz LO | at most -8 dB | -11.0 dB (c) | -11.0 dB | -11.2 dB | `rf` |
 | NF rise at magnitude 16 (estimate) | at most 1.5 dB | 0.41 dB | 0.42 dB | 0.37 dB | `noise` |
 | TIA baseband pole | at least 10 MHz | 15.1 MHz | 12.5 MHz | 18.3 MHz | `tia` |
 | TIA phase margin, differential loop | at least 55 deg | 67.3 deg | 71.1 deg | 63.8 deg | `tia` |
@@ -42,8 +44,8 @@ named under the table; a CI run leaves its own table in `build/signoff/sicrx/spe
 | FSM outputs unknown after reset, one and three passes | 0 | 0 | | | `fsm` (RTL in Icarus) |
 
 (a) On an earlier draft of the canceller; ss_cold and ff_hot ran on the committed canceller with an
-earlier lo_tx dummy load (lo_gen of commit 124ab5f). (b) From an earlier plan of the codemap runs
-(60 ns holds); tt and ss_cold ran on the committed bench. (c) On the first cut's LO generator;
+earlier lo_tx dummy load (lo_gen of commit 124ab5f). (b) The codemap figures come from the
+committed bench and canceller (commit 5d8677d). (c) On the first cut's LO generator;
 ss_cold ran on the repaired one. (d) From the first landing's CI run; the comparator is unchanged.
 An empty cell is a corner that the row does not cover.
 
@@ -56,16 +58,17 @@ scaled; at tt the full-level vector and the scaled one agreed within 0.03 dB (cl
 earlier canceller draft). The last SAR decision on each axis falls near the comparator's threshold,
 so one run's residue is chance within about half an LSB an axis: for the 3/4-range leak at 45
 degrees the quantisation alone bounds the cancellation near 29 dB. The measured 21.6 to 22.2 dB
-is set mostly by the canceller's I axis, which lies 3.6 to 7.9 degrees off the comparators' I axis
-(`lo_axis_angle_deg` in codemap), so one I-then-Q pass leaves a residue; the FSM's multi-pass mode
+is set mostly by the canceller's I axis, which lies 3.6 to 6.9 degrees off the comparators' I axis
+(`lo_axis_angle_deg` in codemap, -4.9, -3.6 and -6.9 degrees), so one I-then-Q pass leaves a residue; the FSM's multi-pass mode
 (two passes hold 20 dB up to 20 degrees in the FSM bench) is built but the closed loop runs one pass.
 
 The LO generator's own bench gives windows of 590 to 611 ps (0.944 to 0.978 T/4), a gap of 18 to
 27 ps between neighbouring phases, window centres within 0.56 degree of quadrature and lo_tx's
-centre within 0.6 degree of lo0's at every corner, with clk_cal at 100 MHz (lo_gen bench of commit
-124ab5f). In the codemap runs the canceller's full scale was 1.080 A_FR (tt), 1.10 (ss_cold) and
-1.03 (ff_hot) against the plan's window of 0.95 to 1.08, and its compression 2.0 to 2.9% at full
-code. The start-up bench settles vref within 2% by 302 to 363 ns after the ramp.
+centre within 0.34 degree of lo0's at every corner, with clk_cal at 100 MHz (lo_gen bench on
+commit 2ef4ad7 with the committed canceller). In the codemap runs (b) the canceller's full scale was 1.080 A_FR (tt), 1.109 (ss_cold) and
+1.041 (ff_hot) against the plan's window of 0.95 to 1.08, its compression 2.0 to 2.4% at full
+code, and the worst measured code lay 0.54% (tt), 0.87% (ss_cold) and 0.33% (ff_hot) of A_FR off
+the fitted map, against the 0.5% that the map's definition allows. The start-up bench settles vref within 2% by 302 to 363 ns after the ramp.
 
 Rows that are not met or not built yet are listed in `signoff/pending`, with the reason; CI prints
 that list.

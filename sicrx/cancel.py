@@ -8,8 +8,8 @@ import subprocess
 import sys
 
 from sicrx import frontend
-from sicrx.codemap import fit_axis, model, to_current, transimpedance
-from sicrx.frontend import Run, Segment
+from sicrx.codemap import fit_axis, model, transimpedance
+from sicrx.frontend import Run, Segment, segment_value
 from sicrx.waves import MeasurementError, cancellation_db, emit
 
 BENCH = "cancel"
@@ -55,21 +55,12 @@ def final_plan(code_i, code_q):
     ]
 
 
-def get(means, name, key):
-    if name not in means:
-        raise MeasurementError(f"no segment {name}")
-    value = means[name][key]
-    if not cmath.isfinite(value):
-        raise MeasurementError(f"segment {name}: {key} is not finite")
-    return value
-
-
 def canceller_fit(means):
     """Gain, compression and axis angle of each axis in summing-node current at the replica's full level."""
-    zero = get(means, "fit0", "current")
+    zero = segment_value(means, "fit0", "current")
     fits = {}
     for axis in ("i", "q"):
-        vectors = {code: (get(means, f"fit_{axis}{code}", "current") - zero) / LOW for code in FIT_CODES}
+        vectors = {code: (segment_value(means, f"fit_{axis}{code}", "current") - zero) / LOW for code in FIT_CODES}
         vectors[0] = 0j
         fits[axis] = fit_axis(vectors)
     return fits
@@ -132,8 +123,8 @@ def calibrate(arguments):
 
 def figures(fit_means, final_means, fits, impedance, codes, supply):
     """cancel_db, the model's agreement and the power at the calibrated code."""
-    zero = (get(fit_means, "low0", "output") - get(fit_means, "off0", "output")) / LOW
-    residue = get(final_means, "on", "output") - get(final_means, "off", "output")
+    zero = (segment_value(fit_means, "low0", "output") - segment_value(fit_means, "off0", "output")) / LOW
+    residue = segment_value(final_means, "on", "output") - segment_value(final_means, "off", "output")
     transistors = residue - zero
     modelled = to_output(canceller_vector(fits, codes["code_i"], codes["code_q"]), impedance)
     if abs(transistors) == 0 or abs(modelled) == 0:
@@ -148,7 +139,7 @@ def figures(fit_means, final_means, fits, impedance, codes, supply):
         "model_fail": codes["fail"],
         "vector_error_db": abs(20 * math.log10(abs(modelled) / abs(transistors))),
         "vector_error_deg": abs(math.degrees(cmath.phase(modelled / transistors))),
-        "power_mw": -1e3 * supply * get(final_means, "on", "supply").real,
+        "power_mw": -1e3 * supply * segment_value(final_means, "on", "supply").real,
     }
 
 
@@ -161,7 +152,7 @@ def main():
         fit_means = frontend.measure_runs(first, setting.supply)
         impedance = transimpedance(fit_means)
         fits = canceller_fit(fit_means)
-        leak = (get(fit_means, "low0", "output") - get(fit_means, "off0", "output")) / LOW
+        leak = (segment_value(fit_means, "low0", "output") - segment_value(fit_means, "off0", "output")) / LOW
         codes = calibrate(stand_in_arguments(leak, fits, impedance))
         print(f"{BENCH}: the stand-in calibrates to I {codes['code_i']:+d}, Q {codes['code_q']:+d}", flush=True)
         second = final_plan(codes["code_i"], codes["code_q"])

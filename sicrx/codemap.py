@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 from sicrx import frontend
-from sicrx.frontend import Run, Segment
+from sicrx.frontend import Run, Segment, segment_value
 from sicrx.waves import MeasurementError, emit
 
 BENCH = "codemap"
@@ -62,19 +62,10 @@ def plan(corner="tt"):
     return runs
 
 
-def _get(means, name, key):
-    if name not in means:
-        raise MeasurementError(f"no segment {name}")
-    value = means[name][key]
-    if not cmath.isfinite(value):
-        raise MeasurementError(f"segment {name}: {key} is not finite")
-    return value
-
-
 def transimpedance(means):
     """Differential transimpedance of the I and Q TIAs from a held code against code zero."""
-    current = _get(means, "held_iq16", "raw") - _get(means, "off0", "raw")
-    output = _get(means, "held_iq16", "output") - _get(means, "off0", "output")
+    current = segment_value(means, "held_iq16", "raw") - segment_value(means, "off0", "raw")
+    output = segment_value(means, "held_iq16", "output") - segment_value(means, "off0", "output")
     if abs(current.real) < 1e-9 or abs(current.imag) < 1e-9:
         raise MeasurementError("the held code moves too little current to give a transimpedance")
     return output.real / current.real, output.imag / current.imag
@@ -94,8 +85,8 @@ def output_matrix(means):
     columns = []
     for axis in ("i", "q"):
         name = f"{axis}{SWEEP[0]:+d}"
-        current = _get(means, name, "current") - _get(means, "off0", "current")
-        output = _get(means, name, "output") - _get(means, "off0", "output")
+        current = segment_value(means, name, "current") - segment_value(means, "off0", "current")
+        output = segment_value(means, name, "output") - segment_value(means, "off0", "output")
         columns.append((current, output))
     currents = np.array([[column[0].real for column in columns], [column[0].imag for column in columns]])
     outputs = np.array([[column[1].real for column in columns], [column[1].imag for column in columns]])
@@ -115,11 +106,11 @@ def code_vectors(means, matrix):
     vectors = {}
     offsets = {}
     for axis in ("i", "q"):
-        zero = _get(means, f"{axis}+0", "current")
-        offsets[axis] = to_output(_get(means, f"off_{axis}{FULL}", "current") - _get(means, "off0", "current"),
+        zero = segment_value(means, f"{axis}+0", "current")
+        offsets[axis] = to_output(segment_value(means, f"off_{axis}{FULL}", "current") - segment_value(means, "off0", "current"),
                                   matrix)
         # the replica-off difference is taken as linear in the signed code
-        vectors[axis] = {code: to_output(_get(means, f"{axis}{code:+d}", "current") - zero, matrix)
+        vectors[axis] = {code: to_output(segment_value(means, f"{axis}{code:+d}", "current") - zero, matrix)
                          - offsets[axis] * code / FULL for code in CODES if code != 0}
         vectors[axis][0] = 0j
     return vectors, offsets
@@ -212,7 +203,7 @@ def further_from_one(values):
 def figures(means):
     """Every figure of one corner from the segment means, in output volts."""
     matrix = output_matrix(means)
-    leak = _get(means, "leak", "output") - _get(means, "base", "output")
+    leak = segment_value(means, "leak", "output") - segment_value(means, "base", "output")
     unit = abs(leak)
     if unit == 0:
         raise MeasurementError("the leak gives no receive vector")
@@ -258,7 +249,7 @@ def figures(means):
         "offset_full_code_pct": 100 * max(abs(offsets["i"]), abs(offsets["q"])) / unit,
         "afr_v": math.sqrt(10) * unit,
         "transimpedance_kohm": 1e-3 * (abs(matrix[0, 0]) + abs(matrix[1, 1])) / 2,
-        "conductance_ms": 1e3 * max(abs(_get(means, f"{axis}+{FULL}", "conductance")) for axis in ("i", "q")),
+        "conductance_ms": 1e3 * max(abs(segment_value(means, f"{axis}+{FULL}", "conductance")) for axis in ("i", "q")),
         "vref_lo_v": float(np.mean([means[name]["vref"] for name in means])),
     }
 
@@ -272,11 +263,11 @@ def check(means, matrix):
     settling = 0.0
     both_ways = 0.0
     for axis in ("i", "q"):
-        short = _get(means, f"{axis}{CHECK:+d}", "current")
+        short = segment_value(means, f"{axis}{CHECK:+d}", "current")
         held = f"{axis}{CHECK:+d}_held"
-        settling = max(settling, abs(to_output(short - _get(means, held, "current"), matrix)))
-        charge = to_output(short - _get(means, "off0", "current"), matrix)
-        output = _get(means, held, "output") - _get(means, "off0", "output")
+        settling = max(settling, abs(to_output(short - segment_value(means, held, "current"), matrix)))
+        charge = to_output(short - segment_value(means, "off0", "current"), matrix)
+        output = segment_value(means, held, "output") - segment_value(means, "off0", "output")
         both_ways = max(both_ways, abs(charge - output))
     return settling, both_ways
 

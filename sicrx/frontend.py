@@ -1,5 +1,6 @@
 """Segmented runs of the analog core with sensed canceller currents."""
 
+import cmath
 import dataclasses
 import math
 import os
@@ -478,6 +479,16 @@ def mean_current(time_axis, charge, start, stop):
         raise MeasurementError(f"window {start:.4g} to {stop:.4g} lies outside the run")
     ends = np.interp([start, stop], time_axis, charge)
     return CHARGE_FARADS * (ends[1] - ends[0]) / (stop - start)
+
+
+def segment_value(means, name, key):
+    """One mean of a named segment, which must exist and be finite."""
+    if name not in means:
+        raise MeasurementError(f"no segment {name}")
+    value = means[name][key]
+    if not cmath.isfinite(value):
+        raise MeasurementError(f"segment {name}: {key} is not finite")
+    return value
 
 
 def measure_runs(runs, supply):

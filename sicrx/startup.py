@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from sicrx.operating import COMMON_MODE_WINDOW, VREF_WINDOW
-from sicrx.waves import F_LO, MeasurementError, cycles_window, read_wrdata, run_post, window_mean
+from sicrx.waves import MeasurementError, cycles_window, read_wrdata, run_post, window_mean
 
 # the last part of the run in which every line must already sit inside its window
 HOLD = 200e-9

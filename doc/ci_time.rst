@@ -35,10 +35,10 @@ here.
      - 600 ns from a 20 ns ramp
    * - ``closed_loop``
      - 30
-     - 43.2
+     - 62.5
      - 43.2
      - 42.7
-     - 1.7 us (now 1.55 us)
+     - 1.55 us at tt, 1.7 us at the others
    * - ``codemap``
      - 25
      - 21.0
@@ -82,13 +82,15 @@ here.
      -
      - Icarus
 
-``closed_loop`` runs 40% over its budget and sets the length of the sign-off: its three corners
-start first and run for about 45 minutes each, while the other benches share the remaining
-cores. ``startup`` and ``rf`` run about 20% and 40% over. The sum is about 360 CPU-minutes, 45
+``closed_loop`` runs 40 to 100% over its budget and sets the length of the sign-off: its three
+corners start first and run for 45 minutes or more each, while the other benches share the
+remaining cores. ``startup`` and ``rf`` run about 20% and 40% over. The sum is about 360 CPU-minutes, 45
 minutes on 8 cores if the runs pack perfectly, against the plan's aim of 240. A 2-core machine
 would need about 3 hours, over CI's 120-minute limit. Shorter decisions (the first trial alone
 needs the full settling) or a faster TIA would shorten the closed loop; neither is done.
 
-The runs in this table were made on blocks that were still changing: ``closed_loop`` at tt ran on
-an earlier canceller draft, and at ss_cold and ff_hot on the committed canceller with lo_tx's
-earlier dummy load.
+The runs in this table were made while other simulations shared the machine, so their CPU times
+move with the load: ``closed_loop`` at tt ran beside up to eleven other ngspice runs and took 62.5
+CPU-minutes for 1.55 us, where the ss_cold and ff_hot runs, with five or six others, took 43 for
+1.7 us. ``closed_loop`` at ss_cold and ff_hot ran on the committed canceller with lo_tx's earlier
+dummy load.

@@ -24,7 +24,7 @@ named under the table; a CI run leaves its own table in `build/signoff/sicrx/spe
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 | --- | --- | --- | --- | --- | --- |
-| Cancellation after on-chip calibration, 3/4-range leak at 45 degrees | at least 20 dB | 21.7 dB (a) | 22.2 dB | 21.6 dB | `closed_loop` |
+| Cancellation after on-chip calibration, 3/4-range leak at 45 degrees | at least 20 dB | 26.0 dB | 22.2 dB (a) | 21.6 dB (a) | `closed_loop` |
 | Cancellation at the stand-in's calibrated code | at least 20 dB | 25.5 dB | 22.5 dB | 21.5 dB | `cancel` |
 | Model against transistors, canceller vector at the calibrated code | at most 0.5 dB, 3 deg | 0.05 dB, 0.15 deg | 0.17 dB, 0.13 deg | 0.04 dB, 0.07 deg | `cancel` |
 | Supply power with the LO at 400 MHz (no comparators or code buffers) | at most 26 mW | 15.8 mW | | | `cancel` |
@@ -43,21 +43,21 @@ named under the table; a CI run leaves its own table in `build/signoff/sicrx/spe
 | FSM bench failures | 0 | 0 | | | `fsm` (RTL in Icarus) |
 | FSM outputs unknown after reset, one and three passes | 0 | 0 | | | `fsm` (RTL in Icarus) |
 
-(a) On an earlier draft of the canceller; ss_cold and ff_hot ran on the committed canceller with an
-earlier lo_tx dummy load (lo_gen of commit 124ab5f). (b) The codemap figures come from the
+(a) On the committed canceller with lo_tx's earlier dummy load (lo_gen of commit 124ab5f) and the
+1.7 us schedule; tt ran on commit 5d8677d. (b) The codemap figures come from the
 committed bench and canceller (commit 5d8677d). (c) On the first cut's LO generator;
 ss_cold ran on the repaired one. (d) From the first landing's CI run; the comparator is unchanged.
 An empty cell is a corner that the row does not cover.
 
 In the closed-loop runs the calibration took 1.125 us from enable at every corner, the first trial
-settled to a quarter LSB within 42 to 55 ns (the FSM allows 60 ns), the codes were I -13 to -15 and
-Q +15 to +16, vref's mean with the LO running was 447 mV (tt), 424 mV (ss_cold) and 468 mV
-(ff_hot), lo_tx's centre sat within 0.6 degree of lo0's window centre at ss_cold and ff_hot, and the
-supply power was 15.4 mW at tt. The code-zero vector is taken with the transmitter 10 dB low and
-scaled; at tt the full-level vector and the scaled one agreed within 0.03 dB (closed-loop run on the
-earlier canceller draft). The last SAR decision on each axis falls near the comparator's threshold,
+settled to a quarter LSB within 42 to 56 ns (the FSM allows 60 ns), the codes were I -13 to -14 and
+Q +15, vref's mean with the LO running was 447 mV (tt), 424 mV (ss_cold) and 468 mV (ff_hot),
+lo_tx's centre sat within 0.6 degree of lo0's window centre, and the supply power was 15.8 mW at
+tt. The code-zero vector is taken with the transmitter 10 dB low and scaled; at tt the full-level
+vector and the scaled one agreed within 0.03 dB (a closed-loop run on an earlier canceller draft,
+whose schedule still took both). The last SAR decision on each axis falls near the comparator's threshold,
 so one run's residue is chance within about half an LSB an axis: for the 3/4-range leak at 45
-degrees the quantisation alone bounds the cancellation near 29 dB. The measured 21.6 to 22.2 dB
+degrees the quantisation alone bounds the cancellation near 29 dB. The measured 21.6 to 26.0 dB
 is set mostly by the canceller's I axis, which lies 3.6 to 6.9 degrees off the comparators' I axis
 (`lo_axis_angle_deg` in codemap, -4.9, -3.6 and -6.9 degrees), so one I-then-Q pass leaves a residue; the FSM's multi-pass mode
 (two passes hold 20 dB up to 20 degrees in the FSM bench) is built but the closed loop runs one pass.

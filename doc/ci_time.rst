@@ -94,3 +94,17 @@ move with the load: ``closed_loop`` at tt ran beside up to eleven other ngspice 
 CPU-minutes for 1.55 us, where the ss_cold and ff_hot runs, with five or six others, took 43 for
 1.7 us. ``closed_loop`` at ss_cold and ff_hot ran on the committed canceller with lo_tx's earlier
 dummy load.
+
+The CI run
+----------
+
+One run of ``.ci/run`` on a clean clone of commit 602f0d6 with an empty HOME on this 8-core machine
+ended ``SIGNOFF OPEN`` and took 4,729 s in all, 4,718 s of it in the sign-off: 79 minutes, against the
+60 allowed. The sign-off started the three ``closed_loop`` corners, the three ``codemap`` and the
+three ``cancel`` corners together, and ``rf``, ``startup`` and the short benches as those finished,
+so ``startup`` began only after about 60 minutes. The command benches printed 35.4, 31.7 and 33.9
+CPU-minutes (``codemap`` at tt, ss_cold and ff_hot) and 32.4, 28.9 and 31.7 (``cancel``). The
+closed-loop decks' own CPU report did not reach their logs; the process list showed the ss_cold run
+finishing after about 65 CPU-minutes and the tt and ff_hot runs after more than 69, with the tt run
+ending about 80 minutes into the sign-off. The time-out of ``closed_loop`` was raised from 100 to 115
+minutes after this run.

@@ -10,7 +10,7 @@ import sys
 from sicrx import frontend
 from sicrx.codemap import fit_axis, model, transimpedance
 from sicrx.frontend import Run, Segment, segment_value
-from sicrx.waves import MeasurementError, cancellation_db, emit
+from sicrx.waves import MeasurementError, cancellation_db
 
 BENCH = "cancel"
 RANGE = 0.75
@@ -161,10 +161,7 @@ def main():
         results = figures(fit_means, final_means, fits, impedance, codes, setting.supply)
     except (MeasurementError, OSError, ValueError) as error:
         return frontend.fail(BENCH, error)
-    total = frontend.report_cpu(first + second, BENCH)
-    for name, value in results.items():
-        emit(name, value)
-    emit("cpu_minutes", total / 60)
+    frontend.print_figures(BENCH, first + second, results)
     return 0
 
 

@@ -8,7 +8,7 @@ import numpy as np
 
 from sicrx import frontend
 from sicrx.frontend import Run, Segment, segment_value
-from sicrx.waves import MeasurementError, emit
+from sicrx.waves import MeasurementError
 
 BENCH = "codemap"
 REPLICA_DB = -10.0
@@ -282,10 +282,7 @@ def main():
         results = figures(means)
     except (MeasurementError, OSError, ValueError) as error:
         return frontend.fail(BENCH, error)
-    total = frontend.report_cpu(runs, BENCH)
-    for name, value in results.items():
-        emit(name, value)
-    emit("cpu_minutes", total / 60)
+    frontend.print_figures(BENCH, runs, results)
     return 0
 
 

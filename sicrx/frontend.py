@@ -12,7 +12,7 @@ import time
 import numpy as np
 
 from sicrx.operating import check_operating_point
-from sicrx.waves import F_LO, MeasurementError, read_wrdata, window_mean
+from sicrx.waves import F_LO, MeasurementError, emit, read_wrdata, window_mean
 
 PERIOD = 1.0 / F_LO
 REPLICA_DBM = 6.0
@@ -142,12 +142,7 @@ def _stepped(run, levels, edge):
 
 def _envelope(run, levels):
     """Transmitter envelope: zero until START, then one level per segment, RAMP long edges."""
-    points = [(0.0, 0.0), (START, 0.0), (START + RAMP, levels[0])]
-    for (start, _), previous, level in zip(run.bounds()[1:], levels[:-1], levels[1:]):
-        if level != previous:
-            points += [(start, previous), (start + RAMP, level)]
-    points.append((run.stop, levels[-1]))
-    return points
+    return [(0.0, 0.0), (START, 0.0), (START + RAMP, levels[0])] + _stepped(run, levels, RAMP)[1:]
 
 
 def write_deck(run, setting):
@@ -510,6 +505,14 @@ def report_cpu(runs, bench):
     print(f"{bench}: {total / 60:.1f} CPU-minutes over {len(runs)} runs, "
           f"{1e9 * sum(run.stop for run in runs):.0f} ns of circuit time", flush=True)
     return total
+
+
+def print_figures(bench, runs, results):
+    """Print a command bench's figures and its CPU time over all its runs."""
+    total = report_cpu(runs, bench)
+    for name, value in results.items():
+        emit(name, value)
+    emit("cpu_minutes", total / 60)
 
 
 def fail(bench, error):

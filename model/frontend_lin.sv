@@ -45,6 +45,15 @@ module frontend_lin #(
   realtime settle_min;
   integer  decisions;
 
+  // Canceller moves of the last code changes, for the settling error at each decision
+  localparam int MOVES = 8;
+  realtime move_time [MOVES];
+  real     move_i [MOVES];
+  real     move_q [MOVES];
+  int      move_next;
+  real     last_residue_i, last_residue_q;  // canceller's part of the residue
+  real     settle_error_max;
+
   task automatic set_ideal;
     for (int b = 0; b < 5; b++) begin
       bit_i_i[b] = 2.0 ** b;
@@ -95,7 +104,31 @@ module frontend_lin #(
   task automatic clear_stats;
     settle_min = 1.0e9;
     decisions  = 0;
+    settle_error_max = 0.0;
   endtask
+
+  // Envelope of the closed loop's normalised step response, the worst of tt, ss_cold and
+  // ff_hot (MSB trials of the CI run of 602f0d6): |v(t) - v(settled)| / |step| at t ns after
+  // a code change, linear between the measured points and falling with 10 ns beyond 60 ns.
+  function automatic real step_envelope(input real t);
+    real times [11] = '{0.0, 10.0, 20.0, 25.0, 30.0, 35.0, 40.0, 45.0, 50.0, 55.0, 60.0};
+    real left [11]  = '{1.0, 0.928, 0.517, 0.337, 0.203, 0.112, 0.0555, 0.0258, 0.0135, 0.0046, 0.003};
+    if (t >= 60.0)
+      return 0.003 * $exp(-(t - 60.0) / 10.0);
+    for (int k = 1; k < 11; k++)
+      if (t < times[k])
+        return left[k - 1] + (left[k] - left[k - 1]) * (t - times[k - 1]) / (times[k] - times[k - 1]);
+    return 0.003;
+  endfunction
+
+  // Settling error of one residue component now, in LSB, from the recorded moves
+  function automatic real settle_error(input logic component);
+    real sum;
+    sum = 0.0;
+    for (int k = 0; k < MOVES; k++)
+      sum += (component ? move_q[k] : move_i[k]) * step_envelope($realtime - move_time[k]);
+    return sum;
+  endfunction
 
   // Canceller vector of one axis, one component
   function automatic real bank(input logic [5:0] code, input logic half_on,
@@ -136,17 +169,39 @@ module frontend_lin #(
     set_ideal();
     clear_stats();
     last_change = 0.0;
+    move_next = 0;
+    last_residue_i = 0.0;
+    last_residue_q = 0.0;
+    for (int k = 0; k < MOVES; k++) begin
+      move_time[k] = -1.0e6;
+      move_i[k] = 0.0;
+      move_q[k] = 0.0;
+    end
     cmp_i = 1'b0;
     cmp_q = 1'b0;
   end
 
-  always @(code_i or code_q or half)
+  always @(code_i or code_q or half) begin
+    real now_i, now_q;
     last_change = $realtime;
+    now_i = bank(code_i, half, 1'b0, 1'b0) + bank(code_q, half, 1'b1, 1'b0);
+    now_q = bank(code_i, half, 1'b0, 1'b1) + bank(code_q, half, 1'b1, 1'b1);
+    move_time[move_next] = $realtime;
+    move_i[move_next] = (now_i > last_residue_i) ? now_i - last_residue_i : last_residue_i - now_i;
+    move_q[move_next] = (now_q > last_residue_q) ? now_q - last_residue_q : last_residue_q - now_q;
+    move_next = (move_next + 1) % MOVES;
+    last_residue_i = now_i;
+    last_residue_q = now_q;
+  end
 
   // Decide at the rising edge of cmp_clk and hold until the next one
   always @(posedge cmp_clk) begin
     if ($realtime - last_change < settle_min)
       settle_min = $realtime - last_change;
+    if (settle_error(1'b0) > settle_error_max)
+      settle_error_max = settle_error(1'b0);
+    if (settle_error(1'b1) > settle_error_max)
+      settle_error_max = settle_error(1'b1);
     decisions = decisions + 1;
     cmp_i <= #(DECISION_DELAY) (residue(1'b0) + offset_i > 0.0);
     cmp_q <= #(DECISION_DELAY) (residue(1'b1) + offset_q > 0.0);

@@ -1,10 +1,19 @@
 `timescale 1ns/1ps
 
 // Canceller calibration FSM
+// Settling, from the closed loop's step response at every corner (doc/design_review.rst):
+// the output stays within 1/64 of a step from 50 ns and within 1/16 from 40 ns, so a
+// move of m LSB has settled to a quarter LSB after 60 ns for m = 16 and after 40 ns
+// for m <= 4. Each trial after the MSB trial moves the output half as far as the one
+// before it, so each waits a cycle less, down to MIN_DECISION_CYCLES.
 module cal_fsm #(
-  parameter integer START_CYCLES    = 20,
-  parameter integer DECISION_CYCLES = 6,
-  parameter integer PASSES          = 1
+  // transmitter turn-on and the TIA's settling to the sign of the leak
+  parameter integer START_CYCLES        = 8,
+  // after the MSB trial (15.5 LSB) or an axis's return to zero (up to 31 LSB)
+  parameter integer DECISION_CYCLES     = 6,
+  // after moves of 4 LSB or less
+  parameter integer MIN_DECISION_CYCLES = 4,
+  parameter integer PASSES              = 1
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -25,7 +34,6 @@ module cal_fsm #(
   localparam logic [1:0] IDLE    = 2'd0;
   localparam logic [1:0] SETTLE  = 2'd1;
   localparam logic [1:0] COMPARE = 2'd2;
-  localparam logic [1:0] DECIDE  = 2'd3;
 
   // The codes drop to zero when a calibration starts, so START_CYCLES must
   // not be shorter than DECISION_CYCLES.
@@ -35,6 +43,7 @@ module cal_fsm #(
 
   localparam logic [TIMER_BITS-1:0] START_LOAD    = TIMER_BITS'(START_CYCLES - 1);
   localparam logic [TIMER_BITS-1:0] DECISION_LOAD = TIMER_BITS'(DECISION_CYCLES - 1);
+  localparam logic [TIMER_BITS-1:0] MIN_LOAD      = TIMER_BITS'(MIN_DECISION_CYCLES - 1);
   localparam logic [PASS_BITS-1:0]  LAST_PASS     = PASS_BITS'(PASSES - 1);
 
   logic [1:0]            state;
@@ -53,6 +62,9 @@ module cal_fsm #(
   logic       axis_end;
   logic       last_pass;
   logic       sat_next;
+  logic       other_moves;
+  logic [TIMER_BITS-1:0] trial_load;
+  logic [TIMER_BITS-1:0] next_load;
 
   // Synchronise cal_en and find its rising edge
   // A cal_en that is already high when reset is released counts as an edge,
@@ -71,6 +83,15 @@ module cal_fsm #(
                    : {code_now[5], kept | (axis_end ? 5'b00000 : step_mask >> 1)};
 
   assign sat_next = (code_next[4:0] == 5'd31);
+
+  // Wait before the next decision. After the sign decision (step 0) the MSB trial
+  // waits DECISION_CYCLES, and each later trial one cycle less, down to the minimum.
+  // A sign decision that follows an axis's return to zero waits the full count; one
+  // on a code that is already zero (the Q axis in the first pass) waits the minimum.
+  assign other_moves = axis ? (code_i != 6'd0) : (code_q != 6'd0);
+  assign trial_load  = (DECISION_LOAD > TIMER_BITS'(step) + MIN_LOAD)
+                     ? DECISION_LOAD - TIMER_BITS'(step) : MIN_LOAD;
+  assign next_load   = !axis_end ? trial_load : other_moves ? DECISION_LOAD : MIN_LOAD;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -122,18 +143,13 @@ module cal_fsm #(
           end
         end
 
-        // Hold cmp_clk high for one cycle
+        // cmp_clk has been high for a cycle: take the latched decision as it falls
         COMPARE: begin
-          state   <= DECIDE;
+          state   <= SETTLE;
           cmp_clk <= 1'b0;
-        end
-
-        // Take the latched decision a cycle after cmp_clk falls
-        DECIDE: begin
-          state <= SETTLE;
-          timer <= DECISION_LOAD;
-          step  <= axis_end ? 3'd0 : step + 3'd1;
-          half  <= !axis_end;
+          timer   <= next_load;
+          step    <= axis_end ? 3'd0 : step + 3'd1;
+          half    <= !axis_end;
 
           // Start the next axis search from magnitude zero, because a sign
           // trial at the code in place sees a residue within half an LSB

@@ -50,6 +50,7 @@ module cal_fsm_bench #(
   realtime busy_time;
   realtime done_time;
   realtime first_compare;
+  real     worst_settle_error = 0.0;
 
   task automatic check(input bit ok, input string what);
     checks++;
@@ -128,8 +129,10 @@ module cal_fsm_bench #(
     check(start_wait >= dut.START_CYCLES * CLK_PERIOD - 0.001,
           $sformatf("first comparison %0.1f ns after busy", start_wait));
     check(start_errors == 0, "codes or half not at zero in the start wait");
-    check(frontend.settle_min >= dut.DECISION_CYCLES * CLK_PERIOD - 0.001,
-          $sformatf("comparator clocked %0.1f ns after a code change", frontend.settle_min));
+    check(frontend.settle_error_max < 0.25,
+          $sformatf("a decision saw %0.3f LSB of settling error", frontend.settle_error_max));
+    if (frontend.settle_error_max > worst_settle_error)
+      worst_settle_error = frontend.settle_error_max;
 
     // A held cal_en must not start another calibration
     repeat (3) @(negedge clk);
@@ -299,12 +302,23 @@ module cal_fsm_bench #(
 
   task automatic run_all;
     int failed_before;
-    int decision_cycles;
+    int axis_cycles;
     int search_cycles;
+    int q_search_cycles;
+    int first_pass_cycles;
+    int later_pass_cycles;
 
     active = 1'b1;
-    decision_cycles = dut.DECISION_CYCLES + 2;
-    search_cycles = dut.START_CYCLES + 2 + 3 * decision_cycles;
+    // Cycles from cal_en: two synchroniser stages and the start, the start wait, the
+    // sign decision, then one axis's five trials, each a settling count and a compare
+    axis_cycles = 0;
+    for (int s = 0; s < 5; s++)
+      axis_cycles += ((dut.DECISION_CYCLES - s > dut.MIN_DECISION_CYCLES)
+                      ? dut.DECISION_CYCLES - s : dut.MIN_DECISION_CYCLES) + 1;
+    search_cycles = 3 + dut.START_CYCLES + 1 + axis_cycles / 2;
+    q_search_cycles = 3 + dut.START_CYCLES + 1 + axis_cycles + dut.MIN_DECISION_CYCLES + 1 + axis_cycles / 2;
+    first_pass_cycles = 3 + dut.START_CYCLES + 1 + axis_cycles + dut.MIN_DECISION_CYCLES + 1 + axis_cycles;
+    later_pass_cycles = 2 * (dut.DECISION_CYCLES + 1 + axis_cycles);
 
     case_name = "power-up";
     repeat (3) @(negedge clk);
@@ -357,9 +371,10 @@ module cal_fsm_bench #(
     $display("checking reset and restart");
     failed_before = failures;
     reset_case("reset during the first i search", search_cycles);
-    reset_case("reset during the first q search", search_cycles + 6 * decision_cycles);
+    reset_case("reset during the first q search", q_search_cycles);
     if (PASSES > 1)
-      reset_case("reset during the last i search", search_cycles + 12 * (PASSES - 1) * decision_cycles);
+      reset_case("reset during the last i search", first_pass_cycles + (PASSES - 2) * later_pass_cycles
+                 + dut.DECISION_CYCLES + 1 + axis_cycles / 2);
     run_case("first of two calibrations", -13.4, 21.7);
     run_case("second of two calibrations", 8.8, -0.6);
     case_name = "cal_en edge while busy";
@@ -374,6 +389,7 @@ module cal_fsm_bench #(
     if (PASSES > 1)
       later_pass_cases();
 
+    $display("passes=%0d: worst settling error at a decision %0.3f LSB", PASSES, worst_settle_error);
     $display("passes=%0d: %0d checks, %0d failed", PASSES, checks, failures);
     active = 1'b0;
   endtask

@@ -11,12 +11,19 @@
 .param arep={sqrt(8*50*4e-3)} aleak={range*sqrt(8*50*1e-4)}
 
 * schedule, from the operating point at time zero
-* The transmitter and the enable come on together, with the transmitter 10 dB low: the code-zero
-* vector is taken so in the FSM's start wait and scaled, because at full level it clips the TIA at
-* ss_cold. The transmitter steps to full level 85 ns before the first comparator decision, which
-* decides the sign alone.
-.param t_on=130n t_full=280n t_off=1420n t_stop=1550n
+* The differential outputs settle within 40 ns of the LO's start, so the transmitter-off window at code
+* zero ends at t_on. The transmitter comes on 10 dB low: the code-zero vector is taken so and scaled,
+* because at full level it clips the TIA at ss_cold. The enable comes with the full level, and the
+* FSM's start wait (8 cycles after two synchroniser stages) lets the full-level step settle before its
+* first decision. The FSM is done about 725 ns after the enable; the transmitter then stays on for the
+* 80 ns settling and 16-cycle window of the residue, and off for the same.
+.param t_on=85n t_full=210n t_off=1065n t_stop=1195n
 .csparam t_stop={t_stop}
+
+* The operating point has more than one solution (the vref loop's false state among them); vref's
+* nodeset steers it to the working one, which the post checks at time zero. startup shows that the
+* circuit reaches it from a supply ramp.
+.nodeset v(vref)=0.45
 
 * supply and reset
 vdd vdd 0 {vdd}
@@ -25,36 +32,29 @@ vrst rst_src 0 pwl(0 0 2n 0 2.1n {vdd})
 rrst rst_src rst_n 1k
 crst rst_n 0 5f
 
-* clk2x, 800 MHz through 50 ohm
-vck ck_src 0 pulse(0 {vdd} 3n 50p 50p 575p 1.25n)
+* clk2x, 800 MHz through 50 ohm: a square wave with smooth edges (10 to 90% in 55 ps), the tanh of a
+* cosine, because the corners of a trapezoid are breakpoints (a 60 ns run of the whole circuit took a
+* quarter less CPU time without them)
+bck ck_src 0 v = {vdd}/2*(1 + tanh(-8*cos(2*pi*800e6*(time - 3n))))*(time > 3n)
 rck ck_src clk2x 50
 
 * carrier phase from the centre of the loaded lo_tx pulse
-* Track-and-hold pairs sample cos and sin of 2 pi f t at lo_tx's rising and at its falling
-* half-supply crossing; their sum points at the pulse centre. One run serves, because the
-* co-simulated FSM cannot be run twice in one deck.
-bcos ph_c 0 v = cos(2*pi*flo*time)
-bsin ph_s 0 v = sin(2*pi*flo*time)
-blow lo_low 0 v = {vdd} - v(lo_tx)
-sra ph_c rc_a lo_low 0 track
-srb ph_s rs_a lo_low 0 track
-crca rc_a 0 1p
-crsa rs_a 0 1p
-src rc_a rc_b lo_tx 0 track
-srs rs_a rs_b lo_tx 0 track
-crcb rc_b 0 1p
-crsb rs_b 0 1p
-sfa ph_c fc_a lo_tx 0 track
-sfb ph_s fs_a lo_tx 0 track
-cfca fc_a 0 1p
-cfsa fs_a 0 1p
-sfc fc_a fc_b lo_low 0 track
-sfs fs_a fs_b lo_low 0 track
-cfcb fc_b 0 1p
-cfsb fs_b 0 1p
-.model track sw vt={vdd/2} vh=0.01 ron=1 roff=1e12
-bhc hc 0 v = (v(rc_b) + v(fc_b))/sqrt((v(rc_b) + v(fc_b))^2 + (v(rs_b) + v(fs_b))^2 + 1e-9)
-bhs hs 0 v = (v(rs_b) + v(fs_b))/sqrt((v(rc_b) + v(fc_b))^2 + (v(rs_b) + v(fs_b))^2 + 1e-9)
+* lo_tx, limited at half supply, is demodulated at f_LO and integrated over the 8 whole LO cycles from
+* 10 to 30 ns. The limited pulse runs between lo_tx's half-supply crossings, so each pulse adds the
+* phase of their midpoint, and a whole number of cycles makes the window's start phase irrelevant.
+* lo_tx's phase comes from lo_gen on the ideal supply and is steady after its first cycles, so the
+* integrals then hold; the post checks the held phase against lo_tx at the end of the run. (Switches
+* that tracked every crossing added a third to the CPU time of a 60 ns run.)
+vlock lock 0 pwl(0 0 10n 0 10.001n 1 30n 1 30.001n 0)
+blim lim 0 v = 0.5*(1 + tanh((v(lo_tx) - {vdd/2})/0.1))
+bic 0 ic i = 1m*v(lock)*v(lim)*cos(2*pi*flo*time)
+bis 0 is i = 1m*v(lock)*v(lim)*sin(2*pi*flo*time)
+cic ic 0 1p
+cis is 0 1p
+ric ic 0 1e12
+ris is 0 1e12
+bhc hc 0 v = v(ic)/sqrt(v(ic)^2 + v(is)^2 + 1e-12)
+bhs hs 0 v = v(is)/sqrt(v(ic)^2 + v(is)^2 + 1e-12)
 
 * transmitter: the carrier peaks at the lo_tx centre, the leak leads it by theta
 * en switches the transmitter, lvl holds it 10 dB low until t_full; 10 ns ramps
@@ -76,8 +76,8 @@ ctx tx_ac tx 100p
 * radio's LO input on lo_tx, about 100 um of wire and a buffer
 clotx lo_tx 0 100f
 
-* calibration enable with the transmitter
-vcal cal_src 0 pwl(0 0 {t_on} 0 {t_on+0.1n} {vdd})
+* calibration enable with the transmitter's full level
+vcal cal_src 0 pwl(0 0 {t_full} 0 {t_full+0.1n} {vdd})
 rcal cal_src cal_en 1k
 ccal cal_en 0 5f
 
@@ -99,14 +99,14 @@ xdut rf tx clk2x rst_n ibias ci0 ci1 ci2 ci3 ci4 si cq0 cq1 cq2 cq3 cq4 sq half 
 set num_threads=1
 save v(out_ip) v(out_in) v(out_qp) v(out_qn) v(vref) v(en) v(lvl) v(cal_en) v(done) v(busy) v(fail) v(half)
 + v(sat_i) v(sat_q) v(si) v(ci4) v(ci3) v(ci2) v(ci1) v(ci0) v(sq) v(cq4) v(cq3) v(cq2) v(cq1) v(cq0) i(vdd)
-+ v(lo_tx) v(xdut.xcore.lo0)
++ v(lo_tx) v(xdut.xcore.lo0) v(cmp_clk) v(hc) v(hs)
 tran 50p $&t_stop
 
 set wr_singlescale
 set wr_vecnames
 wrdata closed_loop.dat v(out_ip) v(out_in) v(out_qp) v(out_qn) v(vref) v(en) v(lvl) v(cal_en) v(done) v(busy) v(fail) v(half)
 + v(sat_i) v(sat_q) v(si) v(ci4) v(ci3) v(ci2) v(ci1) v(ci0) v(sq) v(cq4) v(cq3) v(cq2) v(cq1) v(cq0) i(vdd)
-+ v(lo_tx) v(xdut.xcore.lo0)
++ v(lo_tx) v(xdut.xcore.lo0) v(cmp_clk) v(hc) v(hs)
 rusage totcputime
 .endc
 .end

@@ -13,8 +13,9 @@ iref vdd ibias 20u
 * reset, released before the clock starts
 vrst rst_n 0 pwl(0 0 2n 0 2.05n {vdd})
 
-* clk2x through 50 ohm, 50 ps edges
-vck ck_src 0 pulse(0 {vdd} 3n 50p 50p {0.5/(2*flo)-50p} {1/(2*flo)})
+* clk2x through 50 ohm: the smooth square wave of the other benches (the tanh of a cosine, 10 to 90%
+* in 55 ps at 800 MHz)
+bck ck_src 0 v = {vdd}/2*(1 + tanh(-8*cos(2*pi*2*flo*(time - 3n))))*(time > 3n)
 rck ck_src clk2x 50
 
 * ports through 50 ohm to 0.45 V, near vref, so little DC flows through the mixers

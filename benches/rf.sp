@@ -11,6 +11,11 @@
 .param t_stop={80n + 1/fif}
 .csparam t_stop={t_stop}
 
+* The operating point has more than one solution (the vref loop's false state among them); vref's
+* nodeset steers it to the working one, which the post checks at time zero. startup shows that the
+* circuit reaches it from a supply ramp.
+.nodeset v(vref)=0.45
+
 * supply and reset
 vdd vdd 0 {vdd}
 iref vdd ibias 20u
@@ -18,8 +23,11 @@ vrst rst_src 0 pwl(0 0 2n 0 2.1n {vdd})
 rrst rst_src rst_n 1k
 crst rst_n 0 5f
 
-* clk2x through 50 ohm
-vck ck_src 0 pulse(0 {vdd} 3n 50p 50p {0.5/(2*flo)-50p} {1/(2*flo)})
+* clk2x, 2 f_LO through 50 ohm: a square wave with smooth edges (10 to 90% in 55 ps at a 400 MHz LO and
+* 220 ps at 100 MHz, where the input buffer still squares them), the tanh of a
+* cosine, because the corners of a trapezoid are breakpoints (a 60 ns run of the whole circuit took a
+* quarter less CPU time without them)
+bck ck_src 0 v = {vdd}/2*(1 + tanh(-8*cos(2*pi*2*flo*(time - 3n))))*(time > 3n)
 rck ck_src clk2x 50
 
 * tone at f_LO + 2 MHz, current sensed at the pin

@@ -10,8 +10,10 @@ vrst rst_src 0 pwl(0 0 30n 0 30.1n {vdd})
 rrst rst_src rst_n 1k
 crst rst_n 0 5f
 
-* clk2x, 800 MHz through 50 ohm
-vck ck_src 0 pulse(0 {vdd} 25n 50p 50p 575p 1.25n)
+* clk2x, 800 MHz through 50 ohm: a square wave with smooth edges (10 to 90% in 55 ps), the tanh of a
+* cosine, because the corners of a trapezoid are breakpoints (a 60 ns run of the whole circuit took a
+* quarter less CPU time without them)
+bck ck_src 0 v = {vdd}/2*(1 + tanh(-8*cos(2*pi*800e6*(time - 25n))))*(time > 25n)
 rck ck_src clk2x 50
 
 * ports, transmitter off
@@ -37,7 +39,7 @@ set num_threads=1
 save v(vref) v(out_ip) v(out_in) v(out_qp) v(out_qn) v(vdd) i(vdd) v(rf) v(tx)
 + v(xdut.xcore.bias_i) v(xdut.xcore.bias_q) v(xdut.xcore.xvr.xcore.pbias)
 + v(xdut.xcore.xti.xcore.pbias) v(xdut.xcore.xtq.xcore.pbias)
-tran 50p 600n
+tran 50p 450n
 set wr_singlescale
 set wr_vecnames
 wrdata startup.dat v(vref) v(out_ip) v(out_in) v(out_qp) v(out_qn) v(vdd) i(vdd) v(rf) v(tx)

@@ -54,11 +54,11 @@ xnet_in inin vref rx_network
 xnet_q inq vref rx_network
 xnet_qn inqn vref rx_network
 
-* Canceller banks at full code, a switched-capacitor load of 1 / (2 f_LO 31 Cu) with Cu = 86 fF
-rci ini vref 470
-rcin inin vref 470
-rcq inq vref 470
-rcqn inqn vref 470
+* Canceller banks at full code, a switched-capacitor load of 1 / (2 f_LO 31 Cu) with Cu = 75.6 fF
+rci ini vref 533
+rcin inin vref 533
+rcq inq vref 533
+rcqn inqn vref 533
 
 .control
 * Idle point from a transient

@@ -142,8 +142,9 @@ fix; where that bench is not built yet, the row says so and the item stands in `
      - Whole-circuit runs from a supply ramp did not fit the CI (73 CPU-minutes for one closed loop)
      - blocks the 60-minute CI
      - ``startup`` alone ramps the supply; every other bench starts from an operating point that
-       it checks at time zero; clk_cal = f_LO/4 with 8 cycles a decision; codemap and cancel leave
-       out the comparators and the FSM
+       it checks at time zero; clk_cal = f_LO/4 with each trial settled for the size of its own
+       step; a smooth clk2x and a held lo_tx phase in the benches; codemap and cancel leave out the
+       comparators and the FSM
      - ``doc/ci_time.rst``
    * - 18
      - A replica termination at the pin would pull about 1.5 mA from vref through the samplers'
@@ -168,8 +169,10 @@ fix; where that bench is not built yet, the row says so and the item stands in `
    * - 21
      - With clk_cal = f_LO/16 one pass took 2.92 us and three 7.7 us
      - blocks cal_time with more than one pass
-     - clk_cal = f_LO/4, 20 cycles of start wait and 8 cycles a decision: 1.125 us for one pass,
-       3.045 us for three in the FSM bench
+     - clk_cal = f_LO/4, 8 cycles of start wait, and 6, 5, 4, 4 and 4 settling cycles before the
+       five magnitude decisions, each taken as the comparator clock falls: 0.725 us for one pass,
+       2.125 us for three in the FSM bench, which checks every decision against the closed loop's
+       measured step envelope
      - ``fsm`` prints ``cal_time``; ``closed_loop`` prints ``cal_time_us`` and ``step_settle_ns``
    * - 22
      - The CPU budgets summed to 545 to 620 CPU-minutes, 68 to 78 minutes on 8 cores

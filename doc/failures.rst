@@ -271,3 +271,49 @@ Still open
    that the definition allows; a Cu of 78 to 80 fF is the next step and is not simulated. The
    canceller's I axis lies 3.6 to 6.9 degrees off the comparators' I axis, which limits one pass to
    about 22 dB in the closed loop.
+
+Third cut: run time and full scale
+----------------------------------
+
+Closed loop over its CPU budget
+   One pass took 1.125 us (a 200 ns start wait and 12 decisions of 8 clk_cal cycles: 6 to settle,
+   one with the comparator clock high and one more before the decision was taken), and the whole
+   closed-loop run 1.55 us, which cost 65 to 70 CPU-minutes a corner in CI against 30. The MSB
+   trial's step response at every corner (CI run of 602f0d6) shows the output within 1/64 of a
+   step from 50 ns and within 1/16 from 40 ns, so only the MSB trial needs the full 60 ns: each
+   later trial moves the output half as far. The FSM now waits 6, 5, 4, 4 and 4 cycles before the
+   five magnitude decisions, 8 cycles at the start, and takes each decision as the comparator clock
+   falls. One pass takes 0.725 us, and the FSM bench checks every decision against the measured
+   step envelope (at most 0.222 LSB of settling error, against a quarter LSB).
+
+Clock corners as breakpoints
+   The trapezoidal clk2x source put four breakpoints into every 1.25 ns, after each of which
+   ngspice restarts with short steps. A square wave with smooth edges of the same rate (the tanh of
+   a cosine, 10 to 90% in 55 ps) took 25% less CPU for the same 60 ns of the whole circuit
+   (2,101 instead of 2,807 time points). Every bench now uses it.
+
+Bench track-and-holds that toggle every cycle
+   The eight switches that hold the carrier's phase at lo_tx's half-supply crossings toggled twice
+   an LO cycle through the whole run and added about a third to the CPU time of a 60 ns test deck.
+   Letting them track for 30 ns and then hold froze one sample, which a switch takes at the first
+   time point after the crossing: the cancel bench's carrier came out 1.11 degree off lo_tx at tt.
+   The bench now limits lo_tx at half supply, demodulates it at f_LO and integrates it over 8 whole
+   LO cycles (10 to 30 ns), which gives the midpoint of the crossings without sampling, and holds
+   the result. Every run fails if the held phase is more than 1 degree (the architecture's budget
+   for lo_tx against lo0) off the mean centre of lo_tx's last 16 pulses. It came out within 0.1
+   degree in short test runs at tt and ss_cold; at ss_cold lo_tx then moved by about half a degree
+   once the replica came on at full level, which a first limit of 0.5 degree failed.
+
+Operating point in a false state
+   With the bench's new sources the operating point of the cancel bench's first run at ss_cold
+   came out with vref at 0.03 V, one of the circuit's other DC solutions, and the time-zero check
+   failed the run. Every bench that starts from an operating point now sets a nodeset of 0.45 V
+   on vref; startup still shows that the circuit reaches its working state from a supply ramp.
+
+Full scale over the plan's window at ss_cold
+   With Cu = 85 fF the full scale was 1.080 (tt), 1.109 (ss_cold) and 1.041 (ff_hot) A_FR, over the
+   plan's 1.08 at ss_cold. Cu = 80.4 fF brought it to 1.054, 1.086 and 1.013 (codemap at each corner
+   with the earlier bench clock): the full scale moves with only about 0.55 of Cu, because the banks
+   share the sampled charge with Cs. With Cu = 75.6 fF it is 1.024, 1.064 and 0.975 A_FR, inside the
+   window at every corner, and the largest step 3.46, 3.50 and 3.25% (codemap at each corner on the
+   committed benches, before the final CI run).

@@ -21,8 +21,7 @@ LEAK_DBM = -10.0 + 20 * math.log10(RANGE)
 LOW_DB = -10.0
 LOW = 10 ** (LOW_DB / 20)
 FIT_CODES = [31, 16, 4]
-FIRST = 80e-9
-SHORT = 40e-9
+SHORT = 30e-9
 LONG = 100e-9
 SETTLED = 120e-9
 SHORT_CYCLES = 8
@@ -32,27 +31,33 @@ RESULT = re.compile(r"^(code_i|code_q|done|fail|cal_time_ns) = (-?\d+)\s*$", re.
 
 
 def fit_plan():
-    """Code zero with the transmitter low, the receive vector, the transimpedance and the fit codes."""
-    receive = Run("receive", [
-        Segment("off0", LONG, cycles=LONG_CYCLES),
-        Segment("low0", SETTLED, leak_dbm=LEAK_DBM + LOW_DB, theta=THETA, replica_db=LOW_DB, cycles=LONG_CYCLES),
-        Segment("held_iq16", LONG, code_i=16, code_q=16, replica_db=LOW_DB, cycles=LONG_CYCLES),
-    ])
-    segments = [Segment("fit0", FIRST, replica_db=LOW_DB, cycles=SHORT_CYCLES)]
+    """One run: code zero with the transmitter off, the canceller's fit codes from their charge, code zero
+    with the transmitter 10 dB low, and a held code for the transimpedance.
+
+    The fit codes need only their charge, which settles within a few LO cycles, so each takes 30 ns; the
+    windows that read the outputs follow the TIA's settling (60 ns after a small step, 80 ns after the
+    transmitter comes on).
+    """
+    segments = [Segment("off0", LONG, cycles=LONG_CYCLES),
+                Segment("fit0", SHORT, replica_db=LOW_DB, cycles=SHORT_CYCLES)]
     for axis in ("i", "q"):
         for code in FIT_CODES:
             codes = {"code_i": code} if axis == "i" else {"code_q": code}
             segments.append(Segment(f"fit_{axis}{code}", SHORT, replica_db=LOW_DB, cycles=SHORT_CYCLES, **codes))
-    return [receive, Run("fit", segments)]
+    segments += [
+        Segment("low0", SETTLED, leak_dbm=LEAK_DBM + LOW_DB, theta=THETA, replica_db=LOW_DB, cycles=LONG_CYCLES),
+        Segment("held_iq16", LONG, code_i=16, code_q=16, replica_db=LOW_DB, cycles=LONG_CYCLES),
+    ]
+    return [Run("fit", segments)]
 
 
 def final_plan(code_i, code_q):
-    """The calibrated code with the transmitter on at full level and off."""
-    return [
-        Run("calibrated_on", [Segment("on", SETTLED, code_i=code_i, code_q=code_q, leak_dbm=LEAK_DBM,
-                                      theta=THETA, replica_db=0.0, cycles=LONG_CYCLES)]),
-        Run("calibrated_off", [Segment("off", SETTLED, code_i=code_i, code_q=code_q, cycles=LONG_CYCLES)]),
-    ]
+    """One run at the calibrated code: the transmitter off from the operating point, then on at full level."""
+    return [Run("calibrated", [
+        Segment("off", LONG, code_i=code_i, code_q=code_q, cycles=LONG_CYCLES),
+        Segment("on", SETTLED, code_i=code_i, code_q=code_q, leak_dbm=LEAK_DBM, theta=THETA, replica_db=0.0,
+                cycles=LONG_CYCLES),
+    ])]
 
 
 def canceller_fit(means):

@@ -6,11 +6,17 @@ import sys
 import numpy as np
 
 from sicrx.operating import check_operating_point
-from sicrx.waves import (F_LO, MeasurementError, cancellation_db, code_value, cycles_window,
-                         differential_vector, first_rise, read_wrdata, run_post, window_mean)
+from sicrx.waves import (F_LO, MeasurementError, cancellation_db, carrier_phase_error_deg, code_value,
+                         cycles_window, differential_vector, first_rise, pulse_centre, read_wrdata, run_post,
+                         window_mean)
 
 SETTLE = 80e-9
+# the differential outputs settle within 40 ns of the LO's start from the operating point
+LO_START_SETTLE = 40e-9
 GUARD = 1e-9
+# largest allowed difference between the transmitter's held carrier phase and the mean centre of lo_tx's
+# last 16 pulses: the architecture's budget for lo_tx against lo0
+CARRIER_TOLERANCE_DEG = 1.0
 # the transmitter runs 10 dB low in the FSM's start wait, until it steps to full level
 LOW_LEVEL = 10 ** (-10 / 20)
 CODE_I = ["v(si)", "v(ci4)", "v(ci3)", "v(ci2)", "v(ci1)", "v(ci0)"]
@@ -18,7 +24,7 @@ CODE_Q = ["v(sq)", "v(cq4)", "v(cq3)", "v(cq2)", "v(cq1)", "v(cq0)"]
 
 
 def schedule(waves, supply):
-    """Event times of the run: transmitter on with the enable, full level, done, transmitter off."""
+    """Event times of the run: transmitter on, full level with the enable, done, transmitter off."""
     time = waves["time"]
     enable = waves["v(en)"]
     tx_on = first_rise(time, enable, 0.5)
@@ -26,16 +32,9 @@ def schedule(waves, supply):
     tx_off = first_rise(time, -enable, -0.5, after=tx_on)
     cal_en = first_rise(time, waves["v(cal_en)"], supply / 2)
     done = first_rise(time, waves["v(done)"], supply / 2, after=cal_en)
-    if not (abs(cal_en - tx_on) < SETTLE / 4 and tx_on < full < done < tx_off):
-        raise MeasurementError("events out of order: transmitter on with the enable, full level, done, transmitter off")
+    if not (abs(cal_en - full) < SETTLE / 4 and tx_on < full < done < tx_off):
+        raise MeasurementError("events out of order: transmitter on, full level with the enable, done, transmitter off")
     return tx_on, full, cal_en, done, tx_off
-
-
-def pulse_centre(time, value, threshold, after):
-    """Midpoint of the first pulse above threshold that starts after a given time."""
-    rise = first_rise(time, value, threshold, after=after)
-    fall = first_rise(time, -value, -threshold, after=rise)
-    return 0.5 * (rise + fall)
 
 
 def lo_tx_offset_deg(waves, supply, after):
@@ -48,21 +47,16 @@ def lo_tx_offset_deg(waves, supply, after):
 
 def step_settle_ns(waves, supply, cal_en):
     """Time from the I axis's first trial (code 0 to the MSB) until the output stays within a quarter
-    LSB of the level that it holds just before the next trial."""
+    LSB of the level that it holds over the four LO cycles before the comparators fire on it."""
     time = waves["time"]
     first = first_rise(time, waves["v(ci4)"], supply / 2, after=cal_en)
-    bits = CODE_I + ["v(half)"]
-    levels = np.array([waves[name] > supply / 2 for name in bits])
-    after = np.nonzero((time > first + 1e-9) & np.any(levels != levels[:, [np.searchsorted(time, first + 1e-9)]], axis=0))[0]
-    if len(after) == 0:
-        raise MeasurementError("no second trial after the first")
-    second = time[after[0]]
+    fire = first_rise(time, waves["v(cmp_clk)"], supply / 2, after=first)
     output = waves["v(out_ip)"] - waves["v(out_in)"]
     before = output[np.searchsorted(time, first) - 1]
-    final = window_mean(time, output, second - 4 / F_LO, second)
+    final = window_mean(time, output, fire - 4 / F_LO, fire)
     # the MSB trial moves the output by 15.5 LSB, so a quarter LSB is 1/62 of the step
     band = abs(final - before) / 62
-    span = (time >= first) & (time < second)
+    span = (time >= first) & (time < fire)
     outside = np.nonzero(span & (np.abs(output - final) > band))[0]
     if len(outside) == 0:
         return 0.0
@@ -92,9 +86,10 @@ def measure(waves, supply):
         "onc": cycles_window(tx_off - GUARD),
         "offc": cycles_window(time[-1]),
     }
-    settled_after = {"off0": 0.0, "low0": tx_on, "onc": done, "offc": tx_off}
-    for name, event in settled_after.items():
-        if windows[name][0] < event + SETTLE:
+    settled_after = {"off0": (0.0, LO_START_SETTLE), "low0": (tx_on, SETTLE), "onc": (done, SETTLE),
+                     "offc": (tx_off, SETTLE)}
+    for name, (event, settle) in settled_after.items():
+        if windows[name][0] < event + settle:
             raise MeasurementError(f"window {name} starts {1e9 * (windows[name][0] - event):.0f} ns after its event")
 
     # the code-zero vectors are taken with the codes still at zero
@@ -115,6 +110,12 @@ def measure(waves, supply):
     vref = waves["v(vref)"][inside]
     current = window_mean(time, waves["i(vdd)"], *windows["onc"])
 
+    carrier_error = carrier_phase_error_deg(time, waves["v(lo_tx)"], waves["v(hc)"], waves["v(hs)"], supply,
+                                            windows["offc"][0] - 2 / F_LO, pulses=16)
+    if abs(carrier_error) > CARRIER_TOLERANCE_DEG:
+        raise MeasurementError(f"the transmitter's held phase is {carrier_error:.2f} deg off lo_tx's pulse centre "
+                               f"at the end of the run")
+
     return {
         "cancel_db": cancellation_db(zero, calibrated),
         "vector_zero_mv": 1e3 * abs(zero),
@@ -131,6 +132,7 @@ def measure(waves, supply):
         "vref_ripple_mv": 1e3 * (vref.max() - vref.min()),
         "power_mw": -1e3 * current * supply,
         "lotx_offset_deg": lo_tx_offset_deg(waves, supply, windows["onc"][0]),
+        "carrier_error_deg": carrier_error,
     }
 
 

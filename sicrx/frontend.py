@@ -12,7 +12,7 @@ import time
 import numpy as np
 
 from sicrx.operating import check_operating_point
-from sicrx.waves import F_LO, MeasurementError, emit, read_wrdata, window_mean
+from sicrx.waves import F_LO, MeasurementError, carrier_phase_error_deg, emit, read_wrdata, window_mean
 
 PERIOD = 1.0 / F_LO
 REPLICA_DBM = 6.0
@@ -20,13 +20,21 @@ SOURCE_OHMS = 50.0
 COUPLING = "100p"
 # the LO starts and lo_tx has its first full pulse before the transmitter may come on
 START = 6e-9
+# the bench integrates lo_tx's phase over the 8 LO cycles from LOCK_START and holds it from LOCK on;
+# the transmitter may come on at START, but no window with the transmitter on may open before LOCK
+LOCK_START = 10e-9
+LOCK = LOCK_START + 8 * PERIOD
+# largest allowed difference between the held carrier phase and the mean centre of lo_tx's last 16 pulses,
+# the architecture's budget for lo_tx against lo0; lo_tx moves by about half a degree when the
+# replica comes on at full level, and one pulse's crossings read within about 0.5 degree
+CARRIER_TOLERANCE_DEG = 1.0
 EDGE = 100e-12
 RAMP = 1e-9
 BLOCK = 2 * PERIOD
 SKIP = 5e-9
 SETTLED_CYCLES = 16
 # canceller unit capacitor and its share of the pool (Cs and both banks); keep them with spice/canceller.spice
-UNIT_FARADS = 86e-15
+UNIT_FARADS = 75.6e-15
 UNIT_SHARE = UNIT_FARADS / (6.5e-12 + 2 * 31.5 * UNIT_FARADS)
 # differential charge into the summing nodes, I = node 0 - node 2 and Q = node 1 - node 3, in pC
 CHARGES = ["v(charge_i)", "v(charge_q)"]
@@ -34,7 +42,8 @@ CHARGE_FARADS = 1e-12
 OUTPUTS = ["v(out_ip)", "v(out_in)", "v(out_qp)", "v(out_qn)"]
 NODES = ["v(vg_ip)", "v(vg_in)", "v(vg_qp)", "v(vg_qn)"]
 SUPPLY = "i(vdd)"
-SAVED = CHARGES + OUTPUTS + NODES + ["v(vref)", SUPPLY]
+CARRIER = ["v(lo_tx)", "v(cen_c)", "v(cen_s)"]
+SAVED = CHARGES + OUTPUTS + NODES + ["v(vref)", SUPPLY] + CARRIER
 CODE_BITS = {
     "i": ["ci0", "ci1", "ci2", "ci3", "ci4", "si"],
     "q": ["cq0", "cq1", "cq2", "cq3", "cq4", "sq"],
@@ -148,6 +157,11 @@ def _envelope(run, levels):
 def write_deck(run, setting):
     """Write the run's deck into its folder and return its path."""
     segments = run.segments
+    for segment, (_, stop) in zip(segments, run.bounds()):
+        transmitting = segment.replica_db is not None or segment.leak_dbm is not None
+        if transmitting and stop - segment.cycles * PERIOD < LOCK:
+            raise MeasurementError(f"{run.name}: the window of segment {segment.name} opens before the "
+                                   f"carrier's phase has locked at {1e9 * LOCK:.0f} ns")
     lines = [
         f"* sicrx analog core, {run.name}",
         f".include {setting.header}",
@@ -158,6 +172,11 @@ def write_deck(run, setting):
         ".option bypass=1",
         f".param flo={F_LO:.6g}",
         "",
+        "* The operating point has more than one solution (the vref loop's false state among them); vref's",
+        "* nodeset steers it to the working one, which read_run checks at time zero. startup shows that the",
+        "* circuit reaches it from a supply ramp.",
+        ".nodeset v(vref)=0.45",
+        "",
         "* supply, bias and reset from the operating point",
         "vdd vdd 0 {vdd}",
         "iref vdd ibias 20u",
@@ -165,44 +184,32 @@ def write_deck(run, setting):
         "rrst rst_src rst_n 1k",
         "crst rst_n 0 5f",
         "",
-        "* clk2x, 800 MHz through 50 ohm",
-        "vck ck_src 0 pulse(0 {vdd} 1.5n 50p 50p 575p 1.25n)",
+        "* clk2x, 800 MHz through 50 ohm: a square wave with smooth edges (10 to 90% in 55 ps), the tanh of",
+        "* a cosine, because the corners of a trapezoid are breakpoints (a 60 ns run of the whole circuit took",
+        "* a quarter less CPU time without them)",
+        "bck ck_src 0 v = {vdd}/2*(1 + tanh(-8*cos(2*pi*800e6*(time - 1.2n))))*(time > 1.2n)",
         "rck ck_src clk2x 50",
         "",
         "* radio's LO input on lo_tx",
         "clotx lo_tx 0 100f",
         "",
-        "* phase of lo_tx's rising and falling half-supply crossings, held by bench track-and-holds",
-        "bcos ph_c 0 v = cos(2*pi*flo*time)",
-        "bsin ph_s 0 v = sin(2*pi*flo*time)",
-        "blow lo_low 0 v = {vdd} - v(lo_tx)",
-        "srca ph_c rc_a lo_low 0 track",
-        "srsa ph_s rs_a lo_low 0 track",
-        "srcb rc_a rc_b lo_tx 0 track",
-        "srsb rs_a rs_b lo_tx 0 track",
-        "sfca ph_c fc_a lo_tx 0 track",
-        "sfsa ph_s fs_a lo_tx 0 track",
-        "sfcb fc_a fc_b lo_low 0 track",
-        "sfsb fs_a fs_b lo_low 0 track",
-        "crca rc_a 0 1p",
-        "crsa rs_a 0 1p",
-        "crcb rc_b 0 1p",
-        "crsb rs_b 0 1p",
-        "cfca fc_a 0 1p",
-        "cfsa fs_a 0 1p",
-        "cfcb fc_b 0 1p",
-        "cfsb fs_b 0 1p",
-        ".model track sw vt={vdd/2} vh=0.01 ron=1 roff=1e12",
-        "",
-        "* carrier peaking at the centre of the lo_tx pulse, from the mean of both edge phases",
-        "* The held phases step by up to a time step at each edge, so they are averaged over about four cycles.",
-        "bcen_c cen_c_raw 0 v = v(rc_b) + v(fc_b)",
-        "bcen_s cen_s_raw 0 v = v(rs_b) + v(fs_b)",
-        "rcen_c cen_c_raw cen_c 10k",
-        "rcen_s cen_s_raw cen_s 10k",
+        "* phase of the loaded lo_tx pulse's centre: lo_tx, limited at half supply, is demodulated at f_LO",
+        "* and integrated over the 8 whole LO cycles from LOCK_START to LOCK. The limited pulse runs between",
+        "* lo_tx's half-supply crossings, so each pulse adds the phase of their midpoint, and a whole number of",
+        "* cycles makes the window's start phase irrelevant. lo_tx's phase comes from lo_gen on the ideal supply",
+        "* and is steady after its first cycles, so the integrals then hold; read_run checks the held phase",
+        "* against lo_tx at the end of the run. (Switches that tracked every crossing added a third to a run.)",
+        f"vlock lock 0 pwl(0 0 {LOCK_START:.6g} 0 {LOCK_START + 1e-12:.6g} 1 {LOCK:.6g} 1 {LOCK + 1e-12:.6g} 0)",
+        "blim lim 0 v = 0.5*(1 + tanh((v(lo_tx) - {vdd/2})/0.1))",
+        "bic 0 cen_c i = 1m*v(lock)*v(lim)*cos(2*pi*flo*time)",
+        "bis 0 cen_s i = 1m*v(lock)*v(lim)*sin(2*pi*flo*time)",
         "ccen_c cen_c 0 1p",
         "ccen_s cen_s 0 1p",
-        "bnorm norm 0 v = max(sqrt(v(cen_c)*v(cen_c) + v(cen_s)*v(cen_s)), 0.1)",
+        "rcen_c cen_c 0 1e12",
+        "rcen_s cen_s 0 1e12",
+        "",
+        "* carrier peaking at the centre of the lo_tx pulse, zero until the integrals have begun",
+        "bnorm norm 0 v = max(sqrt(v(cen_c)*v(cen_c) + v(cen_s)*v(cen_s)), 1e-6)",
         "bcar carrier 0 v = (cos(2*pi*flo*time)*v(cen_c) + sin(2*pi*flo*time)*v(cen_s))/v(norm)",
         "bcarq carrier_q 0 v = (sin(2*pi*flo*time)*v(cen_c) - cos(2*pi*flo*time)*v(cen_s))/v(norm)",
         "",
@@ -351,6 +358,11 @@ def read_run(run, supply):
         {"out_i": (waves["v(out_ip)"][0] + waves["v(out_in)"][0]) / 2,
          "out_q": (waves["v(out_qp)"][0] + waves["v(out_qn)"][0]) / 2},
         when=f"at time zero in {run.name}")
+    error = carrier_phase_error_deg(waves["time"], waves["v(lo_tx)"], waves["v(cen_c)"], waves["v(cen_s)"],
+                                    supply, waves["time"][-1] - 17 * PERIOD, pulses=16)
+    if abs(error) > CARRIER_TOLERANCE_DEG:
+        raise MeasurementError(f"{run.name}: the carrier's held phase is {error:.2f} deg off lo_tx's pulse centre "
+                               f"at the end of the run")
     return waves
 
 

@@ -18,7 +18,7 @@ F_LO = 400e6
 
 # canceller as drawn in spice/canceller.spice, TIA feedback as in spice/tia.spice
 CS = 6.5e-12
-CU = 86e-15
+CU = 75.6e-15
 BANK = 31.5 * CU
 # Rx, the port's 25 ohm (source and off-chip termination in parallel) and the 60 um sampling switch
 R_SAMPLE = 92.0 + 25.0 + 10.0

@@ -97,6 +97,30 @@ def first_rise(time, value, threshold, after=0.0):
     return time[k] + (threshold - value[k]) * (time[k + 1] - time[k]) / (value[k + 1] - value[k])
 
 
+def pulse_centre(time, value, threshold, after):
+    """Midpoint of the first pulse above threshold that starts after a given time."""
+    rise = first_rise(time, value, threshold, after=after)
+    fall = first_rise(time, -value, -threshold, after=rise)
+    return 0.5 * (rise + fall)
+
+
+def carrier_phase_error_deg(time, lo_tx, held_cos, held_sin, supply, after, pulses=8):
+    """The bench carrier's held phase against the mean centre of the lo_tx pulses that start after a given
+    time, in degrees of the LO, wrapped to +-180. The carrier is cos(2 pi f t) held_cos + sin(2 pi f t)
+    held_sin, so it peaks where 2 pi f t equals the held angle. The centres are averaged over several
+    pulses, because each one's half-supply crossings are interpolated between written points."""
+    phasor = 0j
+    start = after
+    for _ in range(pulses):
+        centre = pulse_centre(time, lo_tx, supply / 2, start)
+        phasor += np.exp(2j * math.pi * ((F_LO * centre) % 1.0))
+        start = centre + 0.5 / F_LO
+    index = min(np.searchsorted(time, centre), len(time) - 1)
+    held = math.degrees(math.atan2(held_sin[index], held_cos[index]))
+    wanted = math.degrees(np.angle(phasor))
+    return (held - wanted + 180.0) % 360.0 - 180.0
+
+
 def code_value(levels, supply):
     """Signed code from sign and magnitude bits (sign first, then MSB to LSB) sampled as voltages."""
     bits = [level > supply / 2 for level in levels]

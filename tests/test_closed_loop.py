@@ -5,14 +5,14 @@ from sicrx.closed_loop import CODE_I, CODE_Q, LOW_LEVEL, measure
 from sicrx.waves import MeasurementError
 
 SUPPLY = 1.8
-T_ON, T_FULL, T_DONE, T_OFF, T_STOP = 130e-9, 280e-9, 1285e-9, 1420e-9, 1550e-9
+T_ON, T_FULL, T_DONE, T_OFF, T_STOP = 85e-9, 210e-9, 935e-9, 1065e-9, 1195e-9
 T_TRIAL = 400e-9
 
 
 def run(zero, calibrated, code_i=(1, 1, 0, 0, 0, 1), code_q=(0, 0, 1, 1, 0, 0), ripple=(0.44, 0.46),
-        clip=1.0, lo_tx_lead=0.0):
-    """Synthetic run: transmitter and enable on at 130 ns with the transmitter 10 dB low, full level
-    at 280 ns, done at 1285 ns, transmitter off at 1420 ns.  clip scales the full-level code-zero vector."""
+        clip=1.0, lo_tx_lead=0.0, carrier_error=0.0):
+    """Synthetic run: transmitter on at 85 ns 10 dB low, full level and enable at 210 ns, done at 935 ns,
+    transmitter off at 1065 ns.  clip scales the full-level code-zero vector."""
     time = np.arange(0, T_STOP, 0.125e-9)
     on = (time >= T_ON) & (time < T_OFF)
     full = time >= T_FULL
@@ -20,13 +20,14 @@ def run(zero, calibrated, code_i=(1, 1, 0, 0, 0, 1), code_q=(0, 0, 1, 1, 0, 0), 
     level = np.where(full, 1.0, LOW_LEVEL)
     offset = complex(0.02, -0.01)
     vector = np.where(on, np.where(calibrating, calibrated, zero * level * np.where(full, clip, 1.0)), 0) + offset
-    # first trial at 480 ns: the I output steps by -0.5 V with a 10 ns time constant
+    # first trial at 400 ns: the I output steps by -0.5 V with a 5 ns time constant
     trial = (time >= T_TRIAL) & ~calibrating
-    vector = vector - np.where(trial, 0.5 * (1 - np.exp(-(time - T_TRIAL) / 10e-9)), 0)
+    vector = vector - np.where(trial, 0.5 * (1 - np.exp(-(time - T_TRIAL) / 5e-9)), 0)
     carrier = 0.05 * np.sin(2 * np.pi * 400e6 * time)
-    phase = (time * 400e6) % 1.0
-    lo0 = np.where(phase < 0.25, SUPPLY, 0.0)
-    lo_tx = np.where(((time + lo_tx_lead) * 400e6) % 1.0 < 0.25, SUPPLY, 0.0)
+    # 20 points an LO period, counted in whole points so that no edge falls on a rounding error
+    point = np.arange(len(time))
+    lo0 = np.where(point % 20 < 5, SUPPLY, 0.0)
+    lo_tx = np.where((point + round(lo_tx_lead / 0.125e-9)) % 20 < 5, SUPPLY, 0.0)
     waves = {
         "time": time,
         "v(out_ip)": 0.8 + vector.real / 2 + carrier,
@@ -35,13 +36,18 @@ def run(zero, calibrated, code_i=(1, 1, 0, 0, 0, 1), code_q=(0, 0, 1, 1, 0, 0), 
         "v(out_qn)": 0.8 - vector.imag / 2,
         "v(en)": on.astype(float),
         "v(lvl)": level,
-        "v(cal_en)": np.where(time >= T_ON, SUPPLY, 0.0),
+        "v(cal_en)": np.where(time >= T_FULL, SUPPLY, 0.0),
         "v(done)": np.where(calibrating, SUPPLY, 0.0),
         "v(fail)": np.zeros_like(time),
         "v(vref)": np.where(np.arange(len(time)) % 2 == 0, *ripple),
         "i(vdd)": np.full_like(time, -10e-3),
         "v(lo_tx)": lo_tx,
         "v(xdut.xcore.lo0)": lo0,
+        # the carrier held on lo_tx's pulse centre, 2 of 20 points into the period less the lead
+        "v(hc)": np.full_like(time, np.cos(2 * np.pi * (2 / 20 - lo_tx_lead * 400e6) + carrier_error)),
+        "v(hs)": np.full_like(time, np.sin(2 * np.pi * (2 / 20 - lo_tx_lead * 400e6) + carrier_error)),
+        # the comparators fire 60 ns after the first trial
+        "v(cmp_clk)": np.where((time >= T_TRIAL + 60e-9) & (time < T_TRIAL + 70e-9), SUPPLY, 0.0),
     }
     searching = time >= T_TRIAL + 80e-9
     first_trial = (time >= T_TRIAL) & ~searching
@@ -83,7 +89,7 @@ def test_ripple_time_and_power():
     assert low_first["vref_ripple_mv"] == pytest.approx(20.0)
     assert high_first["vref_ripple_mv"] == pytest.approx(20.0)
     assert low_first["vref_mean_mv"] == pytest.approx(450.0, abs=0.1)
-    assert low_first["cal_time_us"] == pytest.approx(1.155, abs=0.001)
+    assert low_first["cal_time_us"] == pytest.approx(0.725, abs=0.001)
     assert low_first["power_mw"] == pytest.approx(18.0)
 
 
@@ -92,6 +98,12 @@ def test_lo_tx_offset_sign():
     figures = measure(run(1, 0.1, lo_tx_lead=250e-12), SUPPLY)
     assert figures["lotx_offset_deg"] == pytest.approx(-36.0, abs=0.1)
     assert measure(run(1, 0.1), SUPPLY)["lotx_offset_deg"] == pytest.approx(0.0, abs=0.1)
+
+
+def test_a_carrier_off_lo_tx_fails():
+    with pytest.raises(MeasurementError):
+        measure(run(1, 0.1, carrier_error=np.radians(2.0)), SUPPLY)
+    assert abs(measure(run(1, 0.1, carrier_error=np.radians(0.2)), SUPPLY)["carrier_error_deg"] - 0.2) < 0.05
 
 
 def test_done_missing_fails():
@@ -116,6 +128,6 @@ def test_operating_point_outside_its_window_fails():
 
 
 def test_step_settling_to_a_quarter_lsb():
-    # a quarter LSB is 1/62 of the MSB step: ln(62) time constants of 10 ns
+    # a quarter LSB is 1/62 of the MSB step: ln(62) time constants of 5 ns
     figures = measure(run(1, 0.1), SUPPLY)
-    assert figures["step_settle_ns"] == pytest.approx(10 * np.log(62), abs=0.5)
+    assert figures["step_settle_ns"] == pytest.approx(5 * np.log(62), abs=0.3)

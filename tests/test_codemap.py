@@ -230,7 +230,7 @@ def write_run(folder, columns, stop):
     return run
 
 
-def waves(stop, current=5e-6, vref=0.45, common=0.8):
+def waves(stop, current=5e-6, vref=0.45, common=0.8, carrier=math.pi / 4):
     time = np.linspace(0, stop, 2001)
     columns = {"time": time}
     # the current into each node, with a ripple at f_LO
@@ -239,13 +239,17 @@ def waves(stop, current=5e-6, vref=0.45, common=0.8):
         columns[name] = 2 * current * (time + ripple) / frontend.CHARGE_FARADS
     for name in frontend.OUTPUTS:
         columns[name] = np.full_like(time, common)
+    # lo_tx pulses of a quarter period centred at 45 degrees, and the carrier's held phase on it
+    columns["v(lo_tx)"] = 0.9 * (1 + np.tanh(20 * (np.cos(2 * math.pi * 400e6 * time - carrier) - math.cos(math.pi / 4))))
+    columns["v(cen_c)"] = np.full_like(time, math.cos(math.pi / 4))
+    columns["v(cen_s)"] = np.full_like(time, math.sin(math.pi / 4))
     for name in frontend.SAVED:
         columns.setdefault(name, np.full_like(time, vref))
     return columns
 
 
 def test_segment_means_of_a_known_run(tmp_path):
-    stop = frontend.START + 30e-9
+    stop = frontend.START + 60e-9
     run = write_run(tmp_path, waves(stop), stop)
     means = frontend.segment_means(run, frontend.read_run(run, 1.8))
     assert means["only"]["current"] == pytest.approx(complex(10e-6, 10e-6), rel=1e-3)
@@ -253,7 +257,7 @@ def test_segment_means_of_a_known_run(tmp_path):
 
 
 def test_a_run_with_a_missing_column_fails(tmp_path):
-    stop = frontend.START + 30e-9
+    stop = frontend.START + 60e-9
     columns = waves(stop)
     del columns["v(charge_q)"]
     run = write_run(tmp_path, columns, stop)
@@ -262,21 +266,28 @@ def test_a_run_with_a_missing_column_fails(tmp_path):
 
 
 def test_a_run_that_stopped_early_fails(tmp_path):
-    stop = frontend.START + 30e-9
+    stop = frontend.START + 60e-9
     run = write_run(tmp_path, waves(stop - 5e-9), stop)
     with pytest.raises(MeasurementError):
         frontend.read_run(run, 1.8)
 
 
 def test_a_bad_operating_point_fails(tmp_path):
-    stop = frontend.START + 30e-9
+    stop = frontend.START + 60e-9
     run = write_run(tmp_path, waves(stop, vref=0.3), stop)
     with pytest.raises(MeasurementError):
         frontend.read_run(run, 1.8)
 
 
+def test_a_carrier_off_lo_tx_fails(tmp_path):
+    stop = frontend.START + 60e-9
+    run = write_run(tmp_path, waves(stop, carrier=math.radians(45.0 + 2 * frontend.CARRIER_TOLERANCE_DEG)), stop)
+    with pytest.raises(MeasurementError):
+        frontend.read_run(run, 1.8)
+
+
 def test_a_garbled_data_file_fails(tmp_path):
-    stop = frontend.START + 30e-9
+    stop = frontend.START + 60e-9
     run = write_run(tmp_path, waves(stop), stop)
     text = (tmp_path / "run.dat").read_text().splitlines()
     text[5] = text[5].replace("e", "x", 1)
@@ -349,7 +360,7 @@ def test_a_conductance_far_from_the_units_structure_fails(scale):
 
 
 def test_supply_current_is_a_segment_mean(tmp_path):
-    stop = frontend.START + 30e-9
+    stop = frontend.START + 60e-9
     columns = waves(stop)
     columns[frontend.SUPPLY] = np.full_like(columns["time"], -7.5e-3)
     run = write_run(tmp_path, columns, stop)

@@ -104,25 +104,29 @@ sign-off, and prints the open items.
 
 ## How the benches work
 
-`startup` is the only bench that ramps the supply. It runs the whole circuit for 600 ns from a
+`startup` is the only bench that ramps the supply. It runs the whole circuit for 450 ns from a
 20 ns ramp with the LO running and the FSM idle, and reports `started = 1` when vref, both TIA
-output common modes and the five bias lines sit inside their windows for the last 200 ns. Every
+output common modes and the five bias lines sit inside their windows for the last 150 ns. Every
 other whole-circuit bench starts from the DC operating point and fails unless vref (0.40 to
-0.50 V) and both output common modes (0.60 to 1.00 V) are inside their windows at time zero.
+0.50 V) and both output common modes (0.60 to 1.00 V) are inside their windows at time zero. The
+operating point has more than one solution, so these benches set a nodeset of 0.45 V on vref.
 
 Both ports are coupled by 100 pF capacitors, which the operating point leaves at their settled
 voltage. The replica's 50 ohm termination sits on the source side of its capacitor, as the radio's
-coupler is terminated off chip. clk2x comes through 50 ohm and lo_tx carries 100 fF. The
-transmitter is phased against the centre of the loaded lo_tx pulse: bench track-and-holds sample
-the carrier's phase at lo_tx's rising and falling half-supply crossings, and the carrier peaks at
-their mean.
+coupler is terminated off chip. clk2x comes through 50 ohm as a square wave with smooth edges (the
+tanh of a cosine, 10 to 90% in 55 ps), and lo_tx carries 100 fF. The transmitter is phased against
+the centre of the loaded lo_tx pulse: the bench limits lo_tx at half supply, demodulates it at f_LO
+and integrates it over the 8 whole LO cycles from 10 to 30 ns, which gives the phase of the
+midpoint of its half-supply crossings, and then holds it. Every run checks the held phase against
+the mean centre of lo_tx's last 16 pulses (within 1 degree, the architecture's budget for lo_tx).
 
-In `closed_loop` the transmitter and the FSM's enable come on together, with the transmitter 10 dB
-low. The code-zero vector is taken in the FSM's 200 ns start wait, which holds the codes at zero,
-and is scaled by 10 dB, because at full level it clips the TIA at ss_cold. The transmitter then
-steps to full level before the first comparator decision. Each baseband vector is the mean of the
-differential outputs over 16 whole LO cycles at least 80 ns after its event, less the same mean
-with the transmitter off at the same code.
+In `closed_loop` the transmitter comes on 10 dB low at 85 ns, and the code-zero vector is taken
+before the enable and scaled by 10 dB, because at full level it clips the TIA at ss_cold. The
+transmitter steps to full level with the FSM's enable at 210 ns; the FSM's start wait (8 clk_cal
+cycles after two synchroniser stages) lets that step settle before its first decision. Each
+baseband vector is the mean of the differential outputs over 16 whole LO cycles at least 80 ns
+after its event (40 ns after the LO's start for the first), less the same mean with the
+transmitter off at the same code.
 
 `codemap` and `cancel` leave out the comparators and the FSM. They run `sicrx_core` in up to four
 ngspice runs at a time (`SICRX_JOBS`, one in CI, where the sign-off already fills every core), each

@@ -317,3 +317,19 @@ Full scale over the plan's window at ss_cold
    share the sampled charge with Cs. With Cu = 75.6 fF it is 1.024, 1.064 and 0.975 A_FR, inside the
    window at every corner, and the largest step 3.46, 3.50 and 3.25% (codemap at each corner on the
    committed benches, before the final CI run).
+
+One pass against a turned output frame
+   The canceller's axes follow the receive path within 0.4 to 1.3 degrees, but both lie 3 to 6
+   degrees off the comparators' axes (codemap's ``lo_axis_angle_deg``); where in the receive
+   network that turn arises was not isolated. One I-then-Q pass therefore leaves the Q search's
+   share on the I axis: the closed loop at ff_hot with Cu = 80.4 fF ended at 19.5 dB (I -14,
+   Q +16, about 2 LSB left on I), and at tt a carrier held 0.44 degree off lo_tx (the frozen
+   single sample above) moved the I code by one and the result from 27.7 to 21.3 dB. Two passes
+   hold 20 dB up to 20 degrees in the FSM bench but add 0.7 us to every closed-loop run; the closed
+   loop runs one pass, as the architecture's CPU budget plans, and gave 22.2 (ff_hot) to 27.7 dB
+   (tt) in the runs before the CI run of d389e6e and the same in that run.
+
+Still open after the third cut
+   The code map's fit error is 0.70% of A_FR at ss_cold (0.40% at tt, 0.36% at ff_hot) against
+   the 0.5% of its definition, and several benches stay over their CPU budgets (CI time, per bench),
+   although the whole CI took 49.7 minutes.

@@ -1,7 +1,7 @@
 `timescale 1ns/1ps
 
 // Canceller calibration FSM
-// Settling, from the closed loop's step response at every corner (doc/design_review.rst):
+// Settling, from the closed loop's step response at every corner (Design failures, third cut):
 // the output stays within 1/64 of a step from 50 ns and within 1/16 from 40 ns, so a
 // move of m LSB has settled to a quarter LSB after 60 ns for m = 16 and after 40 ns
 // for m <= 4. Each trial after the MSB trial moves the output half as far as the one

@@ -19,24 +19,25 @@ from 1.62 to 1.98 V at -20 to 85 C with the LO at 400 MHz.
 ## Results
 
 Every figure below is from the schematic (no block is drawn yet) and comes from one run of
-`.ci/run` on a clean clone of commit 602f0d6 with an empty HOME (2026-12-20, SIGNOFF OPEN after
-4,729 s), which simulated every corner that each row names; an empty cell is a corner that the row
-does not cover. A CI run leaves its own table in `build/signoff/sicrx/spec/table.md`.
+`.ci/run` on a clean clone of commit d389e6e with an empty HOME (2026-12-20, SIGNOFF OPEN, exit 0
+after 2,988 s on this 8-core machine), which simulated every corner that each row names; an empty
+cell is a corner that the row does not cover. A CI run leaves its own table in
+`build/signoff/sicrx/spec/table.md`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 | --- | --- | --- | --- | --- | --- |
-| Cancellation after on-chip calibration, 3/4-range leak at 45 degrees | at least 20 dB | 26.0 dB | 22.3 dB | 21.5 dB | `closed_loop` |
-| Cancellation at the stand-in's calibrated code | at least 20 dB | 25.5 dB | 22.5 dB | 21.5 dB | `cancel` |
-| Model against transistors, canceller vector at the calibrated code | at most 0.5 dB, 3 deg | 0.05 dB, 0.15 deg | 0.17 dB, 0.13 deg | 0.04 dB, 0.07 deg | `cancel` |
+| Cancellation after on-chip calibration, 3/4-range leak at 45 degrees | at least 20 dB | 27.7 dB | 24.5 dB | 22.2 dB | `closed_loop` |
+| Cancellation at the stand-in's calibrated code | at least 20 dB | 26.8 dB | 24.4 dB | 21.9 dB | `cancel` |
+| Model against transistors, canceller vector at the calibrated code | at most 0.5 dB, 3 deg | 0.01 dB, 0.15 deg | 0.21 dB, 0.08 deg | 0.02 dB, 0.08 deg | `cancel` |
 | Supply power with the LO at 400 MHz (no comparators or code buffers) | at most 26 mW | 15.8 mW | | | `cancel` |
 | Start-up with the LO running (`started`) | 1 | 1 | 1 | 1 | `startup` |
-| Largest step of the code map | at most 4% | 3.56% | 3.85% | 3.49% | `codemap` |
-| Smallest step of the code map | at least 0 | 3.42% | 3.49% | 3.28% | `codemap` |
-| I/Q rotation against the receive path | at most 3 deg | 0.52 deg | 1.22 deg | 0.65 deg | `codemap` |
+| Largest step of the code map | at most 4% | 3.46% | 3.50% | 3.25% | `codemap` |
+| Smallest step of the code map | at least 0 | 2.99% | 2.93% | 3.08% | `codemap` |
+| I/Q rotation against the receive path | at most 3 deg | 0.64 deg | 1.33 deg | 0.70 deg | `codemap` |
 | Conversion gain, 400 MHz LO | at least 20 dB | 22.7 dB | 22.0 dB | 22.7 dB | `rf` |
-| S11, 400 MHz LO | at most -8 dB | -17.0 dB | -12.9 dB | -19.6 dB | `rf` |
+| S11, 400 MHz LO | at most -8 dB | -16.9 dB | -12.9 dB | -19.6 dB | `rf` |
 | S11, 100 MHz LO | at most -8 dB | -11.2 dB | -10.9 dB | -11.2 dB | `rf` |
-| NF rise at magnitude 16 (estimate) | at most 1.5 dB | 0.41 dB | 0.42 dB | 0.37 dB | `noise` |
+| NF rise at magnitude 16 (estimate) | at most 1.5 dB | 0.37 dB | 0.38 dB | 0.33 dB | `noise` |
 | TIA baseband pole | at least 10 MHz | 15.1 MHz | 12.5 MHz | 18.3 MHz | `tia` |
 | TIA phase margin, differential loop | at least 55 deg | 67.3 deg | 71.1 deg | 63.8 deg | `tia` |
 | TIA phase margin, common-mode loop | at least 55 deg | 73.7 deg | 75.1 deg | 76.3 deg | `tia` |
@@ -44,29 +45,32 @@ does not cover. A CI run leaves its own table in `build/signoff/sicrx/spec/table
 | FSM bench failures | 0 | 0 | | | `fsm` (RTL in Icarus) |
 | FSM outputs unknown after reset, one and three passes | 0 | 0 | | | `fsm` (RTL in Icarus) |
 
-In the closed-loop runs the calibration took 1.125 us from enable at every corner, the first trial
-settled to a quarter LSB within 49 to 58 ns (the FSM allows 60 ns, so ss_cold has 2 ns to spare),
-the codes were I -13 to -14 and Q +15, vref's mean with the LO running was 447 mV (tt), 425 mV
-(ss_cold) and 467 mV (ff_hot), lo_tx's centre sat within 0.4 degree of lo0's window centre, and the
-supply power was 15.8 mW at tt. The code-zero vector is taken with the transmitter 10 dB low and
-scaled; at tt the full-level vector and the scaled one agreed within 0.03 dB in a closed-loop run on
-an earlier canceller draft, whose schedule still took both. The last SAR decision on each axis falls
-near the comparator's threshold, so one run's residue is chance within about half an LSB an axis:
-for the 3/4-range leak at 45 degrees the quantisation alone bounds the cancellation near 29 dB. The
-measured 21.5 to 26.0 dB is set mostly by the canceller's I axis, which lies -4.9, -3.6 and -6.9
-degrees off the comparators' I axis (`lo_axis_angle_deg` in codemap), so one I-then-Q pass leaves a
-residue. The FSM's multi-pass mode (two passes hold 20 dB up to 20 degrees in the FSM bench) is
-built, but the closed loop runs one pass.
+In the closed-loop runs the calibration took 0.725 us from enable at every corner, the codes were
+I -15, -14 and -15 and Q +15, +15 and +16 (tt, ss_cold, ff_hot), the MSB trial settled to a quarter
+LSB within 44 to 48 ns (the FSM waits 60 ns before the decision that follows it), vref's mean with
+the LO running was 446 mV (tt), 424 mV (ss_cold) and 467 mV (ff_hot), lo_tx's centre sat within
+0.44 degree of lo0's window centre, the transmitter's held phase within 0.49 degree of lo_tx's
+pulse centre, and the supply power was 15.8 mW at tt. The code-zero vector is taken with the
+transmitter 10 dB low and scaled; at tt the full-level vector and the scaled one agreed within
+0.03 dB in a closed-loop run on an earlier canceller draft, whose schedule still took both. The
+last SAR decision on each axis falls near the comparator's threshold, so one run's residue is
+chance within about half an LSB an axis: for the 3/4-range leak at 45 degrees the quantisation
+alone bounds the cancellation near 29 dB. The measured 22.2 to 27.7 dB is set mostly by the
+canceller's axes, which follow the receive path within 0.6 to 1.3 degrees but lie -4.1, -2.8 and
+-5.6 degrees off the comparators' axes (`lo_axis_angle_deg` in codemap), so one I-then-Q pass
+leaves the Q search's share on the I axis. The FSM's multi-pass mode (two passes hold 20 dB up to
+20 degrees in the FSM bench, at 1.425 us) is built, but the closed loop runs one pass.
 
-In the same run the canceller's full scale was 1.080 A_FR (tt), 1.109 (ss_cold) and 1.041 (ff_hot)
-against the plan's window of 0.95 to 1.08, its compression 2.0 to 2.4% at full code, and the worst
-measured code lay 0.54% (tt), 0.87% (ss_cold) and 0.33% (ff_hot) of A_FR off the fitted map,
-against the 0.5% that the map's definition allows. The start-up bench settled every line within 2%
-by 197 to 360 ns after the ramp. The LO generator's own bench, which no row uses and so the
-sign-off does not run, gave windows of 590 to 611 ps (0.944 to 0.978 T/4), a gap of 18 to 27 ps
-between neighbouring phases, window centres within 0.56 degree of quadrature and lo_tx's centre
-within 0.34 degree of lo0's at every corner, with clk_cal at 100 MHz (`signoff sim` of the lo_gen
-bench on commit 2ef4ad7).
+In the same run the canceller's full scale was 1.024 A_FR (tt), 1.064 (ss_cold) and 0.975
+(ff_hot), inside the plan's window of 0.95 to 1.08, its compression 1.7 to 2.2% at full code, and
+the worst measured code lay 0.40% (tt), 0.70% (ss_cold) and 0.36% (ff_hot) of A_FR off the fitted
+map, against the 0.5% that the map's definition allows. The start-up bench settled every line
+within 2% by 203 to 314 ns after the ramp. The LO generator's own bench, which no row uses and so
+the sign-off does not run, gave windows of 589 to 612 ps (0.943 to 0.962 T/4), a gap of 18 to
+27 ps between neighbouring phases, window centres within 0.58 degree of quadrature and lo_tx's
+centre within 0.34 degree of lo0's at every corner, with clk_cal at 100 MHz (`signoff sim` of the
+lo_gen bench at each corner before the CI run, with the deck and the smooth clk2x of commit a394088;
+the LO's loads do not depend on the canceller's Cu, which changed during those runs).
 
 Rows that are not met or not built yet are listed in `signoff/pending`, with the reason; CI prints
 that list.
@@ -78,8 +82,8 @@ The project needs `signoff`, the sign-off tool of this workplace, together with 
 pytest. Only a run of `signoff run signoff/sicrx.toml` whose last line is `SIGNOFF PASS` is signed
 off; the current state is `SIGNOFF OPEN`, because the rows in `signoff/pending` are open.
 
-Run the closed-loop calibration at the typical corner and print its figures (45 to 70 minutes of
-one core, depending on what else runs):
+Run the closed-loop calibration at the typical corner and print its figures (about 30 minutes of
+one core, and about 40 while the whole sign-off shares the machine):
 
     make fsm closed-loop
 

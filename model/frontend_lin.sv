@@ -51,7 +51,7 @@ module frontend_lin #(
   real     move_i [MOVES];
   real     move_q [MOVES];
   int      move_next;
-  real     last_residue_i, last_residue_q;  // canceller's part of the residue
+  real     last_canceller_i, last_canceller_q;
   real     settle_error_max;
 
   task automatic set_ideal;
@@ -121,6 +121,12 @@ module frontend_lin #(
     return 0.003;
   endfunction
 
+  function automatic real max3(input real a, input real b, input real c);
+    real m;
+    m = (a > b) ? a : b;
+    return (m > c) ? m : c;
+  endfunction
+
   // Settling error of one residue component now, in LSB, from the recorded moves
   function automatic real settle_error(input logic component);
     real sum;
@@ -148,10 +154,13 @@ module frontend_lin #(
     return sum / (1.0 + compression * code[4:0]);
   endfunction
 
+  // Both banks' vector at the codes and half in place, one component
+  function automatic real canceller(input logic component);
+    return bank(code_i, half, 1'b0, component) + bank(code_q, half, 1'b1, component);
+  endfunction
+
   function automatic real residue(input logic component);
-    real cancel;
-    cancel = bank(code_i, half, 1'b0, component) + bank(code_q, half, 1'b1, component);
-    return tx_on ? (component ? leak_q : leak_i) + cancel : 0.0;
+    return tx_on ? (component ? leak_q : leak_i) + canceller(component) : 0.0;
   endfunction
 
   // Cancellation in dB at the codes and half in place
@@ -170,8 +179,8 @@ module frontend_lin #(
     clear_stats();
     last_change = 0.0;
     move_next = 0;
-    last_residue_i = 0.0;
-    last_residue_q = 0.0;
+    last_canceller_i = 0.0;
+    last_canceller_q = 0.0;
     for (int k = 0; k < MOVES; k++) begin
       move_time[k] = -1.0e6;
       move_i[k] = 0.0;
@@ -184,24 +193,21 @@ module frontend_lin #(
   always @(code_i or code_q or half) begin
     real now_i, now_q;
     last_change = $realtime;
-    now_i = bank(code_i, half, 1'b0, 1'b0) + bank(code_q, half, 1'b1, 1'b0);
-    now_q = bank(code_i, half, 1'b0, 1'b1) + bank(code_q, half, 1'b1, 1'b1);
+    now_i = canceller(1'b0);
+    now_q = canceller(1'b1);
     move_time[move_next] = $realtime;
-    move_i[move_next] = (now_i > last_residue_i) ? now_i - last_residue_i : last_residue_i - now_i;
-    move_q[move_next] = (now_q > last_residue_q) ? now_q - last_residue_q : last_residue_q - now_q;
+    move_i[move_next] = (now_i > last_canceller_i) ? now_i - last_canceller_i : last_canceller_i - now_i;
+    move_q[move_next] = (now_q > last_canceller_q) ? now_q - last_canceller_q : last_canceller_q - now_q;
     move_next = (move_next + 1) % MOVES;
-    last_residue_i = now_i;
-    last_residue_q = now_q;
+    last_canceller_i = now_i;
+    last_canceller_q = now_q;
   end
 
   // Decide at the rising edge of cmp_clk and hold until the next one
   always @(posedge cmp_clk) begin
     if ($realtime - last_change < settle_min)
       settle_min = $realtime - last_change;
-    if (settle_error(1'b0) > settle_error_max)
-      settle_error_max = settle_error(1'b0);
-    if (settle_error(1'b1) > settle_error_max)
-      settle_error_max = settle_error(1'b1);
+    settle_error_max = max3(settle_error_max, settle_error(1'b0), settle_error(1'b1));
     decisions = decisions + 1;
     cmp_i <= #(DECISION_DELAY) (residue(1'b0) + offset_i > 0.0);
     cmp_q <= #(DECISION_DELAY) (residue(1'b1) + offset_q > 0.0);

@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from sicrx.operating import check_operating_point
-from sicrx.waves import (F_LO, MeasurementError, cancellation_db, carrier_phase_error_deg, code_value,
+from sicrx.waves import (F_LO, MeasurementError, cancellation_db, check_carrier_phase, code_value,
                          cycles_window, differential_vector, first_rise, pulse_centre, read_wrdata, run_post,
                          window_mean)
 
@@ -14,9 +14,6 @@ SETTLE = 80e-9
 # the differential outputs settle within 40 ns of the LO's start from the operating point
 LO_START_SETTLE = 40e-9
 GUARD = 1e-9
-# largest allowed difference between the transmitter's held carrier phase and the mean centre of lo_tx's
-# last 16 pulses: the architecture's budget for lo_tx against lo0
-CARRIER_TOLERANCE_DEG = 1.0
 # the transmitter runs 10 dB low in the FSM's start wait, until it steps to full level
 LOW_LEVEL = 10 ** (-10 / 20)
 CODE_I = ["v(si)", "v(ci4)", "v(ci3)", "v(ci2)", "v(ci1)", "v(ci0)"]
@@ -110,11 +107,8 @@ def measure(waves, supply):
     vref = waves["v(vref)"][inside]
     current = window_mean(time, waves["i(vdd)"], *windows["onc"])
 
-    carrier_error = carrier_phase_error_deg(time, waves["v(lo_tx)"], waves["v(hc)"], waves["v(hs)"], supply,
-                                            windows["offc"][0] - 2 / F_LO, pulses=16)
-    if abs(carrier_error) > CARRIER_TOLERANCE_DEG:
-        raise MeasurementError(f"the transmitter's held phase is {carrier_error:.2f} deg off lo_tx's pulse centre "
-                               f"at the end of the run")
+    carrier_error = check_carrier_phase(time, waves["v(lo_tx)"], waves["v(hc)"], waves["v(hs)"], supply,
+                                        windows["offc"][0] - 2 / F_LO, "the transmitter")
 
     return {
         "cancel_db": cancellation_db(zero, calibrated),

@@ -12,7 +12,7 @@ import time
 import numpy as np
 
 from sicrx.operating import check_operating_point
-from sicrx.waves import F_LO, MeasurementError, carrier_phase_error_deg, emit, read_wrdata, window_mean
+from sicrx.waves import F_LO, MeasurementError, check_carrier_phase, emit, read_wrdata, window_mean
 
 PERIOD = 1.0 / F_LO
 REPLICA_DBM = 6.0
@@ -24,10 +24,6 @@ START = 6e-9
 # the transmitter may come on at START, but no window with the transmitter on may open before LOCK
 LOCK_START = 10e-9
 LOCK = LOCK_START + 8 * PERIOD
-# largest allowed difference between the held carrier phase and the mean centre of lo_tx's last 16 pulses,
-# the architecture's budget for lo_tx against lo0; lo_tx moves by about half a degree when the
-# replica comes on at full level, and one pulse's crossings read within about 0.5 degree
-CARRIER_TOLERANCE_DEG = 1.0
 EDGE = 100e-12
 RAMP = 1e-9
 BLOCK = 2 * PERIOD
@@ -358,11 +354,8 @@ def read_run(run, supply):
         {"out_i": (waves["v(out_ip)"][0] + waves["v(out_in)"][0]) / 2,
          "out_q": (waves["v(out_qp)"][0] + waves["v(out_qn)"][0]) / 2},
         when=f"at time zero in {run.name}")
-    error = carrier_phase_error_deg(waves["time"], waves["v(lo_tx)"], waves["v(cen_c)"], waves["v(cen_s)"],
-                                    supply, waves["time"][-1] - 17 * PERIOD, pulses=16)
-    if abs(error) > CARRIER_TOLERANCE_DEG:
-        raise MeasurementError(f"{run.name}: the carrier's held phase is {error:.2f} deg off lo_tx's pulse centre "
-                               f"at the end of the run")
+    check_carrier_phase(waves["time"], waves["v(lo_tx)"], waves["v(cen_c)"], waves["v(cen_s)"], supply,
+                        waves["time"][-1] - 17 * PERIOD, run.name)
     return waves
 
 

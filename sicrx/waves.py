@@ -104,6 +104,22 @@ def pulse_centre(time, value, threshold, after):
     return 0.5 * (rise + fall)
 
 
+# largest allowed difference between a bench carrier's held phase and the mean centre of lo_tx's pulses:
+# the architecture's budget for lo_tx against lo0. lo_tx moves by about half a degree when the replica
+# comes on at full level, and one pulse's crossings read within about 0.5 degree.
+CARRIER_TOLERANCE_DEG = 1.0
+
+
+def check_carrier_phase(time, lo_tx, held_cos, held_sin, supply, after, what):
+    """The held carrier's phase error against the 16 lo_tx pulses after a given time; fail past the
+    tolerance, naming what was measured."""
+    error = carrier_phase_error_deg(time, lo_tx, held_cos, held_sin, supply, after, pulses=16)
+    if abs(error) > CARRIER_TOLERANCE_DEG:
+        raise MeasurementError(f"{what}: the held carrier phase is {error:.2f} deg off lo_tx's pulse centre "
+                               f"at the end of the run")
+    return error
+
+
 def carrier_phase_error_deg(time, lo_tx, held_cos, held_sin, supply, after, pulses=8):
     """The bench carrier's held phase against the mean centre of the lo_tx pulses that start after a given
     time, in degrees of the LO, wrapped to +-180. The carrier is cos(2 pi f t) held_cos + sin(2 pi f t)

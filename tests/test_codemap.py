@@ -6,7 +6,7 @@ import pytest
 
 from sicrx import codemap, frontend
 from sicrx.codemap import CODES, FULL, figures, fit_axis, further_from_one, model, steps
-from sicrx.waves import MeasurementError
+from sicrx.waves import CARRIER_TOLERANCE_DEG, MeasurementError
 
 MATRIX = np.array([[-5200.0, 80.0], [5.0, -5300.0]])
 LEAK = 0.49 * cmath.exp(0.3j)
@@ -281,7 +281,7 @@ def test_a_bad_operating_point_fails(tmp_path):
 
 def test_a_carrier_off_lo_tx_fails(tmp_path):
     stop = frontend.START + 60e-9
-    run = write_run(tmp_path, waves(stop, carrier=math.radians(45.0 + 2 * frontend.CARRIER_TOLERANCE_DEG)), stop)
+    run = write_run(tmp_path, waves(stop, carrier=math.radians(45.0 + 2 * CARRIER_TOLERANCE_DEG)), stop)
     with pytest.raises(MeasurementError):
         frontend.read_run(run, 1.8)
 

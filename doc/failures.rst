@@ -275,6 +275,10 @@ Still open
 Third cut: run time and full scale
 ----------------------------------
 
+Every figure in this section comes from the schematic. Unless it names a CI run, it comes from a
+``signoff sim`` run of one bench at one corner on the working tree of this cut, or from a short
+test deck of the whole circuit run by hand with ngspice.
+
 Closed loop over its CPU budget
    One pass took 1.125 us (a 200 ns start wait and 12 decisions of 8 clk_cal cycles: 6 to settle,
    one with the comparator clock high and one more before the decision was taken), and the whole
@@ -311,16 +315,17 @@ Operating point in a false state
    on vref; startup still shows that the circuit reaches its working state from a supply ramp.
 
 Full scale over the plan's window at ss_cold
-   With Cu = 85 fF the full scale was 1.080 (tt), 1.109 (ss_cold) and 1.041 (ff_hot) A_FR, over the
-   plan's 1.08 at ss_cold. Cu = 80.4 fF brought it to 1.054, 1.086 and 1.013 (codemap at each corner
+   With Cu = 85 fF the full scale was 1.080 (tt), 1.109 (ss_cold) and 1.041 (ff_hot) A_FR in the
+   CI run of 602f0d6, over the plan's 1.08 at ss_cold. Cu = 80.4 fF brought it to 1.054, 1.086 and 1.013 (codemap at each corner
    with the earlier bench clock): the full scale moves with only about 0.55 of Cu, because the banks
    share the sampled charge with Cs. With Cu = 75.6 fF it is 1.024, 1.064 and 0.975 A_FR, inside the
-   window at every corner, and the largest step 3.46, 3.50 and 3.25% (codemap at each corner on the
-   committed benches, before the final CI run).
+   window at every corner, and the largest step 3.46, 3.50 and 3.25% (codemap at each corner with
+   the benches of a394088, and the same in the CI run of d389e6e).
 
 One pass against a turned output frame
-   The canceller's axes follow the receive path within 0.4 to 1.3 degrees, but both lie 3 to 6
-   degrees off the comparators' axes (codemap's ``lo_axis_angle_deg``); where in the receive
+   The canceller's axes follow the receive path within 0.6 to 1.3 degrees, but both lie 3 to 6
+   degrees off the comparators' axes (codemap's ``rotation_deg`` and ``lo_axis_angle_deg`` in the
+   CI run of d389e6e); where in the receive
    network that turn arises was not isolated. One I-then-Q pass therefore leaves the Q search's
    share on the I axis: the closed loop at ff_hot with Cu = 80.4 fF ended at 19.5 dB (I -14,
    Q +16, about 2 LSB left on I), and at tt a carrier held 0.44 degree off lo_tx (the frozen

@@ -7,7 +7,9 @@ The CI run
 One run of ``.ci/run`` on a clean clone of commit d389e6e with an empty HOME on this 8-core machine,
 with nothing else simulating, ended ``SIGNOFF OPEN`` with exit status 0 after 2,988 s, 2,982 s of
 it in the sign-off: 49.7 minutes, against the 60 allowed. The previous CI run (commit 602f0d6)
-took 4,729 s.
+took 4,729 s. A second clean-clone run on commit 5df5577, which only moved the carrier-phase check
+into one helper, passed the same way in 3,085 s with the same table of figures; the times below are
+from the first.
 
 The sign-off starts its benches in the order of the rows that use them in the locked limits:
 ``cancel``, ``closed_loop`` and two ``codemap`` corners at once, then the third ``codemap`` corner,

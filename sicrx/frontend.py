@@ -96,6 +96,8 @@ class Setting:
     supply: float
     temperature: float
     root: str
+    # blocks that the sign-off's netlist does not hold, read from their schematics
+    schematics: list = dataclasses.field(default_factory=list)
 
     @classmethod
     def from_environment(cls):
@@ -162,6 +164,7 @@ def write_deck(run, setting):
         f"* sicrx analog core, {run.name}",
         f".include {setting.header}",
         f".include {setting.netlist}",
+        *[f".include {path}" for path in setting.schematics],
         f".include {os.path.join(setting.root, 'spice', 'sicrx.spice')}",
         "",
         "* bypass skips devices whose terminals did not move",

@@ -1,6 +1,6 @@
 # sicrx build and test targets
 
-.PHONY: all fsm fsm-bench test closed-loop signoff clean
+.PHONY: all fsm fsm-bench test closed-loop signoff layout crossed-corners clean
 
 all: fsm
 
@@ -18,6 +18,51 @@ closed-loop:
 
 signoff:
 	signoff run signoff/sicrx.toml
+
+# Draw the canceller, extract it and reduce the extraction for simulation.
+layout:
+	python3 layout/canceller.py
+	signoff extract layout/extract.toml canceller
+	python3 layout/reduce.py build/extracted/canceller.spice build/layout/canceller_sim.spice
+
+# Crossed corners, outside CI
+CROSSED_CORNERS = ss_cold_plow ss_hot_1v62 ss_hot_1v98 ff_hot_1v62 ff_cold_phigh tt_phigh tt_plow
+CROSSED_BENCHES = rf cancel startup noise lo_gen tia comparator
+CROSSED_RUNS = $(foreach bench,$(CROSSED_BENCHES),$(foreach corner,$(CROSSED_CORNERS),crossed/$(bench)/$(corner)))
+crossed_options_rf = --at flo=400e6
+crossed_options_comparator = --samples 0
+crossed_bench = $(word 1,$(subst /, ,$*))
+crossed_corner = $(word 2,$(subst /, ,$*))
+crossed_dir = build/crossed/$(crossed_bench)_$(crossed_corner)
+
+# The runs are listed with the long benches first, so that the short ones fill the tail. -k lets every
+# run finish and still fails the target when one of them failed.
+crossed-corners:
+	rm -rf build/crossed
+	mkdir -p build/crossed
+	$(MAKE) -k -j 4 --no-print-directory $(CROSSED_RUNS)
+	@echo "crossed-corners: all $(words $(CROSSED_RUNS)) runs printed their figures"
+
+.PHONY: $(CROSSED_RUNS)
+
+# The log is written beside the folder and moved in afterwards, because signoff empties --out first.
+# SICRX_JOBS=1 keeps the command benches to one ngspice run each, as the four slots assume.
+$(CROSSED_RUNS): crossed/%:
+	@echo "crossed: $(crossed_bench) at $(crossed_corner) started"
+	@SICRX_JOBS=1 signoff sim corners/crossed.toml $(crossed_bench) --corner $(crossed_corner) --schematic -j 1 \
+		$(crossed_options_$(crossed_bench)) --out $(crossed_dir) > $(crossed_dir).log 2>&1; \
+	status=$$?; \
+	mkdir -p $(crossed_dir) && mv $(crossed_dir).log $(crossed_dir)/sim.log || exit 1; \
+	if [ $$status -ne 0 ]; then \
+		echo "crossed: $(crossed_bench) at $(crossed_corner) FAILED, exit $$status, see $(crossed_dir)/sim.log"; \
+		exit 1; \
+	fi; \
+	if grep -q ', not measured' $(crossed_dir)/sim.log || \
+		! grep -Eq '^$(crossed_bench) $(crossed_corner)[^:]*: [a-z0-9_]+=' $(crossed_dir)/sim.log; then \
+		echo "crossed: $(crossed_bench) at $(crossed_corner) FAILED, figures missing in $(crossed_dir)/sim.log"; \
+		exit 1; \
+	fi; \
+	echo "crossed: $(crossed_bench) at $(crossed_corner) done"
 
 clean:
 	rm -rf build

@@ -91,8 +91,8 @@ xc3 t3 vss cu8
 xu4 t4 cs_a cs_b sh_a sh_b dp_a dp_b n_pos n_neg p4 n4 u4 vref vss unit_switches k=16
 xc4 t4 vss cu16
 xuh th cs_a cs_b sh_a sh_b dp_a dp_b n_pos n_neg ph nh uh vref vss unit_switches k=0.5
-* Cu/2 = 37.8 fF
-xch th vss sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2
+* half element, 27.5 fF: with its 12 fF of drawn wiring it weighs half of the drawn unit
+xch th vss sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55
 
 .ends cbank
 
@@ -118,13 +118,14 @@ xar ma u vref vss sky130_fd_pr__nfet_01v8_lvt w={1.26*k} l=0.15 ad={0.365*k} as=
 xbr mb u vref vss sky130_fd_pr__nfet_01v8_lvt w={1.26*k} l=0.15 ad={0.365*k} as={0.365*k} pd={2.52*k+0.58} ps={2.52*k+0.58}
 .ends unit_switches
 
-* unit capacitor Cu = 75.6 fF (2 fF/um2 on 6.0 um drawn plus the kit's 0.15 um edge growth), drawn as
-* separate instances so each carries its own mismatch. The full scale moves with about 0.55 of Cu,
-* because the banks share the sampled charge with Cs: 85 fF put it at 1.04 to 1.11 A_FR over the
-* corners and 80.4 fF at 1.01 to 1.09; 75.6 fF centres the spread in the plan's 0.95 to 1.08.
+* unit capacitor, drawn as separate instances so each carries its own mismatch. The full scale moves
+* with about 0.55 of the unit, because the banks share the sampled charge with Cs: 85 fF put it at
+* 1.04 to 1.11 A_FR over the corners and 80.4 fF at 1.01 to 1.09; about 76 fF centres the spread in
+* the plan's 0.95 to 1.08. The drawn top plate's wiring adds about 12 fF a unit in the extraction, so
+* the plate is 5.5 um (64 fF in the kit's model) and the schematic alone runs about 16% light.
 * A full bank (2.4 pF) keeps about 5% of its charge while it dumps into the 42 pF summing node.
 .subckt cu1 t vss
-xc t vss sky130_fd_pr__cap_mim_m3_1 w=6.0 l=6.0
+xc t vss sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 .ends cu1
 .subckt cu2 t vss
 xa t vss cu1

@@ -55,15 +55,15 @@ xvr ibias bias_i bias_q vref vdd vss vref_gen
 xti vg_ip vg_in out_ip out_in vref bias_i vdd vss tia
 xtq vg_qp vg_qn out_qp out_qn vref bias_q vdd vss tia
 
-* wire estimates until the core is drawn
-* LO phases run about 400 um across both mixers on metal 2
-cw0 lo0 vss 80f
-cw1 lo1 vss 80f
-cw2 lo2 vss 80f
-cw3 lo3 vss 80f
-* summing nodes, about 200 um each
-cwg0 vg_ip vss 40f
-cwg1 vg_qp vss 40f
-cwg2 vg_in vss 40f
-cwg3 vg_qn vss 40f
+* wire estimates between the blocks; the canceller's own wiring comes from its extraction
+* LO phases, about 200 um from lo_gen to the receive mixer and the canceller's edge
+cw0 lo0 vss 40f
+cw1 lo1 vss 40f
+cw2 lo2 vss 40f
+cw3 lo3 vss 40f
+* summing nodes, about 100 um from the receive mixer to the TIAs
+cwg0 vg_ip vss 20f
+cwg1 vg_qp vss 20f
+cwg2 vg_in vss 20f
+cwg3 vg_qn vss 20f
 .ends sicrx_core

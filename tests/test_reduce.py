@@ -50,9 +50,9 @@ def test_small_coupling_is_grounded_at_both_nets_and_large_one_kept():
     lines = reduce(netlist("C0 a b 0.4e-15", "C1 a g 0.3e-15", "C2 a b 2e-15", "C3 a vss 0.1e-15"))
     assert "C2 a b 2e-15" in lines and "C3 a vss 0.1e-15" in lines
     grounded = {line.split()[1]: float(line.split()[3]) for line in lines if line.startswith("Cg")}
-    assert grounded["a"] == pytest.approx(0.7e-15)
-    assert grounded["b"] == pytest.approx(0.4e-15)
-    assert grounded["g"] == pytest.approx(0.3e-15)
+    assert grounded["a"] == pytest.approx(0.7e-15, abs=1e-21)
+    assert grounded["b"] == pytest.approx(0.4e-15, abs=1e-21)
+    assert grounded["g"] == pytest.approx(0.3e-15, abs=1e-21)
     assert lines.index("Cg0 a vss 7e-16") < lines.index(".ends cell")
 
 

@@ -48,8 +48,9 @@ crossed-corners:
 # The log is written beside the folder and moved in afterwards, because signoff empties --out first.
 # SICRX_JOBS=1 keeps the command benches to one ngspice run each, as the four slots assume.
 $(CROSSED_RUNS): crossed/%:
+	@mkdir -p build/crossed
 	@echo "crossed: $(crossed_bench) at $(crossed_corner) started"
-	@SICRX_JOBS=1 signoff sim corners/crossed.toml $(crossed_bench) --corner $(crossed_corner) --schematic -j 1 \
+	@SICRX_JOBS=1 signoff sim corners/crossed.toml $(crossed_bench) --corner $(crossed_corner) -j 1 \
 		$(crossed_options_$(crossed_bench)) --out $(crossed_dir) > $(crossed_dir).log 2>&1; \
 	status=$$?; \
 	mkdir -p $(crossed_dir) && mv $(crossed_dir).log $(crossed_dir)/sim.log || exit 1; \

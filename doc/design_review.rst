@@ -64,7 +64,9 @@ fix; where that bench is not built yet, the row says so and the item stands in `
      - Comparator and TIA offsets were left out of the cancellation budget
      - risks cancel and yield
      - TIA input pair of 500 um2 a side, comparator pair 30/0.8 um (2.2 mV sigma measured)
-     - ``comparator`` (30 samples); the mismatch bench is not built yet
+     - ``comparator`` (30 samples, 2.21 mV at tt and 2.18 mV at ss_cold); ``tia_offset`` and
+       ``weights`` print one sample's offsets and bank weights for the mismatch bench, which is
+       not built yet
    * - 9
      - The replica's phase against clk2x drifts by more than a period over the corners
      - blocks cancellation for a radio referred to clk2x
@@ -128,8 +130,9 @@ fix; where that bench is not built yet, the row says so and the item stands in `
      - risks cancel and mismatch_yield
      - Matched devices in the TIA and vref_gen set ``mult`` equal to ``m``; the offset budget uses the
        real DC noise gain
-     - The TIA offset bench with 30 samples at ss_cold is not built yet (listed in
-       ``signoff/pending``)
+     - ``tia_offset`` with 30 samples at ss_cold: 0.98 mV input-referred at code 0 (noise gain
+       9.1), 0.90 mV at full code (19.8), over the 0.25 mV budget and listed in
+       ``signoff/pending``; the README's offset table gives the budget with the measured gains
    * - 16
      - The tia bench carried the old k = 1/4 network, the ports returned to an ideal copy of vref,
        and the closed loop ran at tt only

@@ -338,3 +338,62 @@ Still open after the third cut
    The code map's fit error is 0.70% of A_FR at ss_cold (0.40% at tt, 0.36% at ff_hot) against
    the 0.5% of its definition, and several benches stay over their CPU budgets (CI time, per bench),
    although the whole CI took 49.7 minutes.
+
+Fourth cut: the drawn canceller
+-------------------------------
+
+Unless a note names another source, the figures in this section come from the extracted
+canceller (Magic's capacitance extraction) with the other blocks as schematics, run with
+``signoff sim`` at the corner named.
+
+Bank weights bent by the top-plate wiring
+   The first drawing passed DRC and LVS, but its extraction put 18.4, 24.1, 54.7, 81.0 and
+   136.4 fF of wiring on the 1, 2, 4, 8 and 16-unit weights of every bank, 18 fF a unit on the LSB
+   and 8.5 fF on the MSB, because met4 risers and runs lay over one met3 vss plate and each weight's
+   route had its own length. The carry bench at tt gave a step of -0.06% of full scale from Q code
+   15 to 16 and 1.4% on I, against about 3.2% on the schematic. The met3 plate was cut back to the
+   units, the ring and one strap a row, stubs over vss were added to the 8 and 16-unit weights
+   until every weight carried about 12 fF a unit, and ``layout/weights.py`` prints each weight from
+   the extraction: every carry now lies within 0.09 LSB. The wiring adds about 16% to each unit,
+   so the unit plate went from 6.0 to 5.5 um and the half element from 4.2 to 3.55 um, which puts
+   the bank's end-point step back at 75.6 fF.
+
+Code selects too slow for the drawn wire
+   With the weights balanced, codemap at ss_cold on the extraction gave a smallest step of -34%
+   and a largest of 5.7%: code 16 moved 23 uA where code 15 moved 41, and the carry bench read
+   -29% from Q code 15 to 16. Two-cycle blocks of the sweep showed that a weight turned on for the
+   first time delivered its charge only 10 to 15 ns later. Each select of the decoders drives up to
+   144 um of switch gates in two banks and about 700 um of drawn wire, which an inv_1 and a nor2_1
+   with their high-threshold PMOS could not charge quickly at 1.62 V and -20 C. The decoders now
+   use inv_4 and nor2_4, and the wider cell row moved left of the banks, because its output stubs
+   had shorted against the banks' select drops where the two overlapped.
+
+Extraction that doubled the run time
+   Magic writes every finger as its own transistor and every coupling as its own capacitor. The
+   extracted canceller had 857 devices against the schematic's 505, took smaller time steps, and
+   a 60 ns run of the carry deck took 159 CPU-seconds against 94 on the schematic. The carry bench
+   at tt took 13.6 CPU-minutes. ``layout/reduce.py`` merges parallel fingers into one device with
+   their nf, drops the ring's shorted dummies and grounds couplings under 1 fF at both nets (444 of
+   3,594 fF of coupling); the same deck then took 91 CPU-seconds. The sign-off matches the reduced
+   netlist with the schematic and with Magic's capacitance.
+
+lo_tx ahead of the loaded LO phases
+   The extraction puts 220 to 226 fF of wiring on each LO phase inside the canceller, against the
+   80 fF that the schematic's estimate gave the whole LO run. lo_tx's dummy load did not follow, and
+   the lo_gen bench put lo_tx's centre 1.43 (tt), 1.79 (ss_cold) and 1.31 degrees (ff_hot) ahead
+   of lo0's window centre, over the 1 degree budget. A 180 fF MIM on lo_tx brings it to -0.10,
+   +0.17 and -0.31 degrees.
+
+Extraction that needs its own output
+   With ``extracted`` set in the canceller's configuration, ``signoff extract`` refuses to run while
+   the reduced netlist does not exist yet, so a fresh clone could not build it. ``make layout``
+   extracts through ``layout/extract.toml``, which names only the drawing and the schematic.
+
+TIA offset over its budget
+   The TIA offset bench, 30 samples at ss_cold, gives an input-referred sigma of 0.98 mV at code 0
+   (noise gain 9.1) and 0.90 mV at full code (19.8), against the architecture's 0.25 mV; the
+   comparator's 2.18 mV meets its 3 mV. With one group of devices mismatched at a time, the input
+   pair gives 0.61 mV, the common-mode NMOS 0.55 mV, the receive network's Rser 0.32 mV, Rf 0.21 mV
+   and the fixed load 0.20 mV. The resistors alone exceed the budget, so meeting it needs a larger
+   pair and common-mode devices and wider resistors. The TIA is unchanged and the miss is listed in
+   ``signoff/pending``.

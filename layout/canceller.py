@@ -577,8 +577,10 @@ def draw_port():
 
 
 # decoders: the kit's cells in one row, with the halfn inverter at its end
+# contact points on the kit cells' li1 pins
 INV_PINS = {"A": (0.485, 1.195), "Y": (0.885, 1.9)}
-NOR_PINS = {"A": (1.12, 1.2), "B": (0.26, 1.2), "Y": (0.26, 2.1)}
+INV4_PINS = {"A": (0.3, 1.2), "Y": (0.73, 2.0)}
+NOR4_PINS = {"A": (1.0, 1.175), "B": (2.8, 1.175), "Y": (3.855, 1.595)}
 
 
 def decoder_instances(axis):
@@ -629,18 +631,19 @@ def draw_decoders(top, x0, y0, kit):
             if index % 5 == 0:
                 order.append(("tap", None))
             order.append(item)
-    order += [("tap", None), ("inv", {"A": "half", "Y": "halfn"}), ("tap", None)]
+    order += [("tap", None), ("inv1", {"A": "half", "Y": "halfn"}), ("tap", None)]
 
-    names = {"tap": "sky130_fd_sc_hd__tapvpwrvgnd_1", "inv": "sky130_fd_sc_hd__inv_1",
-             "nor": "sky130_fd_sc_hd__nor2_1"}
-    widths = {"tap": 0.46, "inv": 1.38, "nor": 1.38}
+    names = {"tap": "sky130_fd_sc_hd__tapvpwrvgnd_1", "inv1": "sky130_fd_sc_hd__inv_1",
+             "inv": "sky130_fd_sc_hd__inv_4", "nor": "sky130_fd_sc_hd__nor2_4"}
+    widths = {"tap": 0.46, "inv1": 1.38, "inv": 2.30, "nor": 4.14}
+    tables = {"inv1": INV_PINS, "inv": INV4_PINS, "nor": NOR4_PINS}
     both = {"halfn"} | {f"u{axis}{k}" for axis in "iq" for k in range(5)}
     stubs = {}
     x = x0
     for kind, pins in order:
         place(top, kit[names[kind]], x, y0)
         if pins:
-            table = INV_PINS if kind == "inv" else NOR_PINS
+            table = tables[kind]
             for name, net in pins.items():
                 px, py = x + table[name][0], y0 + table[name][1]
                 square(top, MCON, px, py, 0.17)
@@ -661,7 +664,7 @@ def draw_top():
     top = layout.create_cell("canceller")
     print("reading the kit's cells")
     kit = load_kit_cells(["sky130_fd_sc_hd__tapvpwrvgnd_1", "sky130_fd_sc_hd__inv_1",
-                          "sky130_fd_sc_hd__nor2_1"])
+                          "sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__nor2_4"])
     print("drawing the bank, the sampler and the port block")
     bank = draw_bank()
     sampler = draw_sampler()
@@ -670,7 +673,7 @@ def draw_top():
 
     # decoder row and its two channels
     print("placing the decoders, the banks and the samplers")
-    dec_x0 = -75.0
+    dec_x0 = -153.0
     stubs, dec_x1 = draw_decoders(top, dec_x0, 0.0, kit)
     inputs = [f"ci{k}" for k in range(5)] + ["si"] + [f"cq{k}" for k in range(5)] + ["sq", "half"]
     input_x = {net: dec_x0 - 2.0 - i * 0.8 for i, net in enumerate(inputs)}

@@ -55,25 +55,27 @@ xrs cs rst vref vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.15 nf=10 ad=7.25 as=7.2
 * Unit selects for one axis: p to the positive node, n to the negative node, u back to vref.
 * The half element takes the sign opposite to the trial.
 .subckt decoder b0 b1 b2 b3 b4 s hn p0 p1 p2 p3 p4 ph n0 n1 n2 n3 n4 nh u0 u1 u2 u3 u4 vdd vss
-* inv_1 and nor2_1 are enough, because the selects are static and a code step has tens of ns to settle
-xi0 b0 vss vss vdd vdd u0 sky130_fd_sc_hd__inv_1
-xi1 b1 vss vss vdd vdd u1 sky130_fd_sc_hd__inv_1
-xi2 b2 vss vss vdd vdd u2 sky130_fd_sc_hd__inv_1
-xi3 b3 vss vss vdd vdd u3 sky130_fd_sc_hd__inv_1
-xi4 b4 vss vss vdd vdd u4 sky130_fd_sc_hd__inv_1
-xis s vss vss vdd vdd sn sky130_fd_sc_hd__inv_1
-xp0 u0 s vss vss vdd vdd p0 sky130_fd_sc_hd__nor2_1
-xp1 u1 s vss vss vdd vdd p1 sky130_fd_sc_hd__nor2_1
-xp2 u2 s vss vss vdd vdd p2 sky130_fd_sc_hd__nor2_1
-xp3 u3 s vss vss vdd vdd p3 sky130_fd_sc_hd__nor2_1
-xp4 u4 s vss vss vdd vdd p4 sky130_fd_sc_hd__nor2_1
-xph hn sn vss vss vdd vdd ph sky130_fd_sc_hd__nor2_1
-xn0 u0 sn vss vss vdd vdd n0 sky130_fd_sc_hd__nor2_1
-xn1 u1 sn vss vss vdd vdd n1 sky130_fd_sc_hd__nor2_1
-xn2 u2 sn vss vss vdd vdd n2 sky130_fd_sc_hd__nor2_1
-xn3 u3 sn vss vss vdd vdd n3 sky130_fd_sc_hd__nor2_1
-xn4 u4 sn vss vss vdd vdd n4 sky130_fd_sc_hd__nor2_1
-xnh hn s vss vss vdd vdd nh sky130_fd_sc_hd__nor2_1
+* Each select drives up to 144 um of switch gates in two banks and about 700 um of drawn wire. With
+* inv_1 and nor2_1 a newly selected MSB took about 15 ns to reach its full charge at ss_cold in the
+* extracted canceller, a quarter of the FSM's wait; inv_4 and nor2_4 cut that to a few ns.
+xi0 b0 vss vss vdd vdd u0 sky130_fd_sc_hd__inv_4
+xi1 b1 vss vss vdd vdd u1 sky130_fd_sc_hd__inv_4
+xi2 b2 vss vss vdd vdd u2 sky130_fd_sc_hd__inv_4
+xi3 b3 vss vss vdd vdd u3 sky130_fd_sc_hd__inv_4
+xi4 b4 vss vss vdd vdd u4 sky130_fd_sc_hd__inv_4
+xis s vss vss vdd vdd sn sky130_fd_sc_hd__inv_4
+xp0 u0 s vss vss vdd vdd p0 sky130_fd_sc_hd__nor2_4
+xp1 u1 s vss vss vdd vdd p1 sky130_fd_sc_hd__nor2_4
+xp2 u2 s vss vss vdd vdd p2 sky130_fd_sc_hd__nor2_4
+xp3 u3 s vss vss vdd vdd p3 sky130_fd_sc_hd__nor2_4
+xp4 u4 s vss vss vdd vdd p4 sky130_fd_sc_hd__nor2_4
+xph hn sn vss vss vdd vdd ph sky130_fd_sc_hd__nor2_4
+xn0 u0 sn vss vss vdd vdd n0 sky130_fd_sc_hd__nor2_4
+xn1 u1 sn vss vss vdd vdd n1 sky130_fd_sc_hd__nor2_4
+xn2 u2 sn vss vss vdd vdd n2 sky130_fd_sc_hd__nor2_4
+xn3 u3 sn vss vss vdd vdd n3 sky130_fd_sc_hd__nor2_4
+xn4 u4 sn vss vss vdd vdd n4 sky130_fd_sc_hd__nor2_4
+xnh hn s vss vss vdd vdd nh sky130_fd_sc_hd__nor2_4
 .ends decoder
 
 .subckt cbank cs_a cs_b sh_a sh_b dp_a dp_b n_pos n_neg p0 p1 p2 p3 p4 ph n0 n1 n2 n3 n4 nh

@@ -75,36 +75,95 @@ the LO's loads do not depend on the canceller's Cu, which changed during those r
 Rows that are not met or not built yet are listed in `signoff/pending`, with the reason; CI prints
 that list.
 
+## The drawn canceller
+
+The canceller core is drawn by `layout/canceller.py` (`make layout`) and takes 711 x 242 um,
+172,390 um2, with the four Cs of 6.5 pF along its top, the four banks below them and the code
+decoders' kit cells in one row. Each bank's 31.5 units sit in a common-centroid array of 5.5 um MIM
+plates inside a ring of dummies, on met3 plates tied to vss. Both of the kit's DRC decks find
+nothing in it, LVS matches its 505 devices and 25 ports, and Magic's capacitance extraction gives
+7,164 fF of wiring. The unit top plates carry about 12 fF of wiring each, so the plates are drawn
+small enough that plate and wiring together keep the schematic's weight, and stubs on the
+8-unit and 16-unit weights keep every carry within 0.09 LSB in the extraction
+(`python3 layout/weights.py`). Every bench of both configurations simulates this extraction,
+reduced by `layout/reduce.py` (fingers merged, the ring's shorted dummies dropped, couplings under
+1 fF grounded at both nets).
+
+![Canceller layout](doc/canceller_layout.png)
+
+## Offsets
+
+The SAR nulls each comparator's input, so the offsets of the TIA and the comparator stay in the
+residue. At the TIA output the TIA's input offset is multiplied by its DC noise gain, which the
+offset bench measures on the receive network: 9.1 at code 0 and 19.8 at full code at ss_cold. The
+plan allows a 3-sigma residue of 1.3% of A_FR, 20 mV of the 1.55 V differential A_FR that codemap
+gave at ss_cold in the CI run of d389e6e. Figures from `signoff sim` with 30 mismatch samples at
+ss_cold (schematic; the TIA and the comparator are not drawn):
+
+| Offset, sigma of 30 samples at ss_cold | Measured | Budget |
+| --- | --- | --- |
+| TIA input, code 0 (`tia_offset`) | 0.98 mV | 0.25 mV |
+| TIA input, full code | 0.90 mV | 0.25 mV |
+| TIA output, code 0 | 8.9 mV | |
+| TIA output, full code | 17.8 mV | |
+| Comparator input (`comparator`) | 2.18 mV | 3 mV |
+| 3-sigma residue at the comparator, code 0 | 27.6 mV, 1.8% of A_FR | 1.3% of A_FR |
+| 3-sigma residue at the comparator, full code | 54 mV, 3.5% of A_FR | 1.3% of A_FR |
+
+The TIA misses its budget by about four times. Its input pair gives 0.61 mV, its common-mode
+devices 0.55 mV, the receive network's series resistor 0.32 mV, Rf 0.21 mV and the fixed load
+0.20 mV (one group of devices mismatched at a time). The miss stands in `signoff/pending`; whether
+the calibration still reaches 20 dB in every sample is the mismatch bench's question. The bit
+weights of all four banks (`weights`, the MIM's own mismatch in the kit's model) vary by 0.07% on
+the LSB and 0.01% on the MSB, and the worst carry moves by 0.012 LSB.
+
+## Crossed corners
+
+`make crossed-corners` runs each block's shortest bench at seven crossings of the specification's
+ranges that the locked corners leave out (`corners/crossed.toml`); `doc/crossed_corners.rst`
+records every figure. In the recorded runs (schematics, commits 22f946d and e86c9da) the gain was
+21.0 to 23.0 dB, S11 -10.4 to -18.9 dB, the cancellation 22.8 to 30.3 dB, the NF rise 0.29 to
+0.38 dB, the TIA pole at least 11.1 MHz and its margins at least 63.7 degrees wherever the runs
+gave figures. At three crossings vref leaves the benches' 0.40 to 0.50 V window (0.371 to
+0.511 V), so rf, cancel and startup give no figures there, and the tia bench latches at one of
+them; these stand in `signoff/pending`.
+
 ## Use
 
 The project needs `signoff`, the sign-off tool of this workplace, together with ngspice 45
-(with XSPICE and Icarus co-simulation), Icarus Verilog, GNU make and Python 3 with NumPy and
-pytest. Only a run of `signoff run signoff/sicrx.toml` whose last line is `SIGNOFF PASS` is signed
-off; the current state is `SIGNOFF OPEN`, because the rows in `signoff/pending` are open.
+(with XSPICE and Icarus co-simulation), Icarus Verilog, Magic, Netgen, GNU make and Python 3 with
+NumPy, pytest and the KLayout module (`klayout`). Only a run of `signoff run` whose last line is
+`SIGNOFF PASS` is signed off; the current state is `SIGNOFF OPEN`, because the rows in
+`signoff/pending` are open.
 
-Run the closed-loop calibration at the typical corner and print its figures (about 30 minutes of
-one core, and about 40 while the whole sign-off shares the machine):
+Draw and extract the canceller, then run the closed-loop calibration at the typical corner and
+print its figures (about 40 minutes of one core):
 
-    make fsm closed-loop
+    make fsm layout closed-loop
 
-Run the tests (`.ci/run` calls this after building the FSM):
+Run the tests (`.ci/run` calls this after building the FSM and the layout):
 
     make test
 
-`.ci/run` installs the Python packages, builds the FSM, runs the tests and then the whole
-sign-off, and prints the open items.
+`.ci/run` installs the Python packages, builds the FSM, draws and extracts the canceller, runs the
+tests and then both sign-off configurations, `signoff/sicrx.toml` (every row of the specification)
+and `signoff/canceller.toml` (the drawn canceller: DRC, LVS, extraction and its carry bench), and
+prints the open items. `make crossed-corners` runs each block's shortest bench at the crossed
+corners of `corners/crossed.toml`, outside CI.
 
 ## Layout of the project
 
 | Folder | Contents |
 | --- | --- |
 | `spice/` | one block a file: `lo_gen`, `rx_mixer`, `canceller`, `tia`, `vref_gen`, `comparator`, and the top level `sicrx` with its analog core `sicrx_core` |
-| `benches/` | ngspice decks: `startup`, `closed_loop`, `rf`, `noise`, `lo_gen`, `tia`, `comparator` |
+| `benches/` | ngspice decks: `startup`, `closed_loop`, `rf`, `noise`, `lo_gen`, `tia`, `comparator`, and the one-sample mismatch decks `tia_offset` and `weights` |
 | `rtl/`, `model/`, `tb/` | the calibration FSM, its real-number stand-in and its Icarus benches |
-| `sicrx/` | Python measurement: the posts of the decks and the `codemap` and `cancel` command benches |
+| `sicrx/` | Python measurement: the posts of the decks and the `codemap`, `cancel` and `canceller_map` command benches |
+| `layout/` | the canceller's drawing script, its extraction settings, the reduction of the extraction for simulation, a weight report and the layout picture |
+| `corners/` | the crossed corners, a configuration that includes the sign-off's |
 | `tests/` | pytest tests of `sicrx/`; inputs in `tests/cases/` |
 | `signoff/` | the configuration, the copies of the locked limits and the pending list |
-| `doc/` | design review table, failure notes and CI time |
+| `doc/` | design review table, failure notes, crossed corners, CI time and the layout picture |
 
 ## How the benches work
 

@@ -11,10 +11,10 @@
 .param t_stop={80n + 1/fif}
 .csparam t_stop={t_stop}
 
-* The operating point has more than one solution (the vref loop's false state among them); vref's
-* nodeset steers it to the working one, which the post checks at time zero. startup shows that the
+* The operating point has more than one solution (the vref loop's false state among them); the
+* nodesets steer it to the working one, which the post checks at time zero. startup shows that the
 * circuit reaches it from a supply ramp.
-.nodeset v(vref)=0.45
+.nodeset v(vref)=0.45 v(out_ip)=0.8 v(out_in)=0.8 v(out_qp)=0.8 v(out_qn)=0.8
 
 * supply and reset
 vdd vdd 0 {vdd}

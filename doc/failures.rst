@@ -389,6 +389,14 @@ Extraction that needs its own output
    the reduced netlist does not exist yet, so a fresh clone could not build it. ``make layout``
    extracts through ``layout/extract.toml``, which names only the drawing and the schematic.
 
+False operating point with the drawn canceller
+   In the clean-clone CI run of 6a2133e the calibrated run of cancel at ss_cold (I -14, Q +16)
+   found the operating point with vref at 0.030 V, the summing nodes at 10 mV, the outputs at
+   1.23 V and 247 mA drawn from the supply, despite vref's nodeset, and its time-zero check
+   failed the bench. With nodesets on the summing nodes (0.45 V) and the outputs (0.8 V) as well,
+   the same deck's operating point lands at vref = 0.425 V with 4.6 mA. The command benches set
+   all nine, and closed_loop and rf set vref's and the outputs'.
+
 TIA offset over its budget
    The TIA offset bench, 30 samples at ss_cold, gives an input-referred sigma of 0.98 mV at code 0
    (noise gain 9.1) and 0.90 mV at full code (19.8), against the architecture's 0.25 mV; the

@@ -4,26 +4,23 @@ CI time
 The CI run
 ----------
 
-One run of ``.ci/run`` on a clean clone of commit d389e6e with an empty HOME on this 8-core machine,
-with nothing else simulating, ended ``SIGNOFF OPEN`` with exit status 0 after 2,988 s, 2,982 s of
-it in the sign-off: 49.7 minutes, against the 60 allowed. The previous CI run (commit 602f0d6)
-took 4,729 s. A second clean-clone run on commit 5df5577, which only moved the carrier-phase check
-into one helper, passed the same way in 3,085 s with the same table of figures; the times below are
-from the first.
+One run of ``.ci/run`` on a clean clone of commit e86e002 with an empty HOME on this 8-core machine,
+with nothing else simulating, ended with exit status 0 after 3,454 s, 3,439 s of it in the two
+sign-off runs: 57.6 minutes, against the 60 allowed. ``signoff/sicrx.toml`` ended SIGNOFF OPEN and
+``signoff/canceller.toml``, which runs beside it from the start, SIGNOFF PASS after 16 minutes.
+The previous CI run (commit d389e6e, schematic canceller) took 2,988 s.
 
-The sign-off starts its benches in the order of the rows that use them in the locked limits:
-``cancel``, ``closed_loop`` and two ``codemap`` corners at once, then the third ``codemap`` corner,
-the six ``rf`` runs, ``noise``, ``startup``, ``tia``, ``comparator`` and ``fsm`` as cores come free.
-The three ``closed_loop`` corners set the length: they ran from the start to 38 to 40 minutes, and
-``startup``, which the order puts late, began only then and ended at 50 minutes.
+The sign-off starts its benches in the order of the rows that use them in the locked limits, so
+the three ``closed_loop`` corners run from the start to 45 to 46 minutes, and ``startup``, which
+the order puts late, began only then and ended the run at 57 minutes.
 
 Per bench
 ---------
 
-Times from that run. The command benches print their CPU time; the decks print none that reaches
-their logs, so their figure is the run's wall time from its deck to its data file, which is its
-CPU time to within about 1% while each run has a core of its own (the command benches' CPU and
-wall times differed by under 1% in the same run).
+Times from that run. The command benches print their CPU time; for the decks the figure is the
+run's wall time from its deck to its last output, which is its CPU time to within about 1% while
+each run has a core of its own. Every bench but ``tia`` and ``comparator`` simulates the
+canceller's reduced extraction.
 
 .. list-table::
    :header-rows: 1
@@ -36,45 +33,45 @@ wall times differed by under 1% in the same run).
      - Simulated time
    * - ``closed_loop``
      - 30
-     - 39.2
-     - 37.9
-     - 39.6
+     - 46.3
+     - 44.7
+     - 45.9
      - 1.195 us, one pass
    * - ``codemap``
      - 25
-     - 22.6
-     - 23.1
-     - 25.5
+     - 28.0
+     - 26.1
+     - 26.5
      - 994 ns in three runs
    * - ``cancel``
      - 15
-     - 17.7
-     - 16.9
-     - 16.7
+     - 20.2
+     - 21.0
+     - 21.6
      - 762 ns in two runs
    * - ``rf``, 400 MHz LO
      - 7
-     - 18.8
-     - 17.7
-     - 19.6
+     - 18.9
+     - 17.5
+     - 18.9
      - 580 ns
    * - ``rf``, 100 MHz LO
      - 7
-     - 9.8
-     - 7.6
-     - 8.2
+     - 9.3
+     - 9.1
+     - 8.6
      - 580 ns
    * - ``startup``
      - 12
-     - 10.7
-     - 10.1
-     - 10.5
+     - 11.7
+     - 10.9
+     - 11.2
      - 450 ns from a 20 ns ramp
    * - ``noise``
      - 1
-     - 1.3
-     - 1.2
+     - 0.6
      - 0.7
+     - 0.5
      - .noise, four phases, two codes
    * - ``tia``
      - 1
@@ -84,22 +81,30 @@ wall times differed by under 1% in the same run).
      - AC and a short transient
    * - ``comparator``
      - 0.5 a sample
-     - 8.3 for 30 samples
+     - about 8 for 30 samples
      -
      -
      - slow ramp
    * - ``fsm``
      - 1
-     - 1.1
+     - about 1
      -
      -
      - Icarus
+   * - ``canceller_map`` (``signoff/canceller.toml``)
+     - 8
+     - 10.8
+     - 10.4
+     - 10.7
+     - 382 ns
 
-The sum is about 365 CPU-minutes, against the plan's aim of 240. ``closed_loop`` (8 to 10 over its
-30), ``rf`` at 400 MHz (11 to 13 over its 7) and at 100 MHz (up to 3 over), ``cancel`` (2 to 3 over
-its 15), ``codemap`` at ff_hot (0.5 over its 25) and ``noise`` at tt and ss_cold stay over their
-budgets; ``signoff/pending`` lists them. A 2-core machine would need
-about three hours, over CI's 120-minute limit.
+The sum is about 440 CPU-minutes, against the plan's aim of 240. ``closed_loop``, ``codemap``,
+``cancel``, ``rf`` and ``canceller_map`` stay over their budgets; ``signoff/pending`` lists them.
+The extraction, reduced as described in the design failure notes, costs about as much as the
+schematic in a short test alone, but under the full load of the sign-off every whole-circuit bench
+ran up to a quarter longer than in the CI run of d389e6e (``rf`` the same, ``closed_loop`` 18% and
+``codemap`` 24% longer). A 2-core machine would need about
+three and a half hours, over CI's 120-minute limit.
 
 Cost of the whole circuit
 -------------------------

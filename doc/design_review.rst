@@ -54,7 +54,8 @@ fix; where that bench is not built yet, the row says so and the item stands in `
      - risks iq_rotation
      - Charge sampling centred on the receive window; the replica port carries 120 fF so that
        its capacitance matches the RF port's
-     - ``codemap`` prints ``rotation_deg`` at every corner
+     - ``codemap`` prints ``rotation_deg`` at every corner: 1.89, 2.75 and 0.63 degrees (tt,
+       ss_cold, ff_hot) on the drawn canceller's extraction in the CI run of e86e002
    * - 7
      - A full code staircase at every corner costs about 170 CPU-minutes a corner
      - blocks the 30 minute CI

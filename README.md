@@ -18,71 +18,75 @@ from 1.62 to 1.98 V at -20 to 85 C with the LO at 400 MHz.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) and comes from one run of
-`.ci/run` on a clean clone of commit d389e6e with an empty HOME (2026-12-20, SIGNOFF OPEN, exit 0
-after 2,988 s on this 8-core machine), which simulated every corner that each row names; an empty
-cell is a corner that the row does not cover. A CI run leaves its own table in
-`build/signoff/sicrx/spec/table.md`.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit e86e002 with an
+empty HOME (2026-12-20, exit 0 after 3,454 s on this 8-core machine; `signoff/sicrx.toml` ended
+SIGNOFF OPEN and `signoff/canceller.toml` SIGNOFF PASS). The whole-circuit and canceller benches
+simulate the drawn canceller's reduced extraction (Magic's capacitance extraction) with every
+other block as a schematic; the TIA and comparator benches use schematics alone, and the FSM rows
+come from its RTL. An empty cell is a corner that the row does not cover. A CI run leaves its own
+tables in `build/signoff/sicrx/spec/table.md` and `build/signoff/canceller/spec/table.md`.
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench |
-| --- | --- | --- | --- | --- | --- |
-| Cancellation after on-chip calibration, 3/4-range leak at 45 degrees | at least 20 dB | 27.7 dB | 24.5 dB | 22.2 dB | `closed_loop` |
-| Cancellation at the stand-in's calibrated code | at least 20 dB | 26.8 dB | 24.4 dB | 21.9 dB | `cancel` |
-| Model against transistors, canceller vector at the calibrated code | at most 0.5 dB, 3 deg | 0.01 dB, 0.15 deg | 0.21 dB, 0.08 deg | 0.02 dB, 0.08 deg | `cancel` |
-| Supply power with the LO at 400 MHz (no comparators or code buffers) | at most 26 mW | 15.8 mW | | | `cancel` |
-| Start-up with the LO running (`started`) | 1 | 1 | 1 | 1 | `startup` |
-| Largest step of the code map | at most 4% | 3.46% | 3.50% | 3.25% | `codemap` |
-| Smallest step of the code map | at least 0 | 2.99% | 2.93% | 3.08% | `codemap` |
-| I/Q rotation against the receive path | at most 3 deg | 0.64 deg | 1.33 deg | 0.70 deg | `codemap` |
-| Conversion gain, 400 MHz LO | at least 20 dB | 22.7 dB | 22.0 dB | 22.7 dB | `rf` |
-| S11, 400 MHz LO | at most -8 dB | -16.9 dB | -12.9 dB | -19.6 dB | `rf` |
-| S11, 100 MHz LO | at most -8 dB | -11.2 dB | -10.9 dB | -11.2 dB | `rf` |
-| NF rise at magnitude 16 (estimate) | at most 1.5 dB | 0.37 dB | 0.38 dB | 0.33 dB | `noise` |
-| TIA baseband pole | at least 10 MHz | 15.1 MHz | 12.5 MHz | 18.3 MHz | `tia` |
-| TIA phase margin, differential loop | at least 55 deg | 67.3 deg | 71.1 deg | 63.8 deg | `tia` |
-| TIA phase margin, common-mode loop | at least 55 deg | 73.7 deg | 75.1 deg | 76.3 deg | `tia` |
-| Comparator offset, sigma of 30 samples | at most 4 mV | 2.21 mV | | | `comparator` |
-| FSM bench failures | 0 | 0 | | | `fsm` (RTL in Icarus) |
-| FSM outputs unknown after reset, one and three passes | 0 | 0 | | | `fsm` (RTL in Icarus) |
+| Row | Limit | tt | ss_cold | ff_hot | Bench | Source |
+| --- | --- | --- | --- | --- | --- | --- |
+| Cancellation after on-chip calibration, 3/4-range leak at 45 degrees | at least 20 dB | 27.6 dB | 34.3 dB | 26.4 dB | `closed_loop` | extracted canceller |
+| Cancellation at the stand-in's calibrated code | at least 20 dB | 26.7 dB | 23.7 dB | 26.5 dB | `cancel` | extracted canceller |
+| Model against transistors, canceller vector at the calibrated code | at most 0.5 dB, 3 deg | 0.01 dB, 0.37 deg | 0.15 dB, 0.31 deg | 0.09 dB, 0.06 deg | `cancel` | extracted canceller |
+| Supply power with the LO at 400 MHz (no comparators or code buffers) | at most 26 mW | 17.2 mW | | | `cancel` | extracted canceller |
+| Start-up with the LO running (`started`) | 1 | 1 | 1 | 1 | `startup` | extracted canceller |
+| Largest step of the code map | at most 4% | 3.60% | 3.74% | 3.36% | `codemap` | extracted canceller |
+| Smallest step of the code map | at least 0 | 3.04% | 2.99% | 3.06% | `codemap` | extracted canceller |
+| I/Q rotation against the receive path | at most 3 deg | 1.89 deg | 2.75 deg | 0.63 deg | `codemap` | extracted canceller |
+| Smallest carry of the drawn canceller, share of its full scale | at least 0 | 2.73% | 3.00% | 2.90% | `canceller_map` | extracted canceller |
+| Conversion gain, 400 MHz LO | at least 20 dB | 22.5 dB | 21.6 dB | 22.6 dB | `rf` | extracted canceller |
+| S11, 400 MHz LO | at most -8 dB | -16.2 dB | -11.8 dB | -19.4 dB | `rf` | extracted canceller |
+| S11, 100 MHz LO | at most -8 dB | -11.2 dB | -10.8 dB | -11.2 dB | `rf` | extracted canceller |
+| NF rise at magnitude 16 (estimate) | at most 1.5 dB | 0.35 dB | 0.36 dB | 0.32 dB | `noise` | extracted canceller |
+| TIA baseband pole | at least 10 MHz | 15.1 MHz | 12.5 MHz | 18.3 MHz | `tia` | schematic |
+| TIA phase margin, differential loop | at least 55 deg | 67.3 deg | 71.1 deg | 63.8 deg | `tia` | schematic |
+| TIA phase margin, common-mode loop | at least 55 deg | 73.7 deg | 75.1 deg | 76.3 deg | `tia` | schematic |
+| Comparator offset, sigma of 30 samples | at most 4 mV | 2.21 mV | | | `comparator` | schematic |
+| FSM bench failures | 0 | 0 | | | `fsm` | RTL in Icarus |
+| FSM outputs unknown after reset, one and three passes | 0 | 0 | | | `fsm` | RTL in Icarus |
+| Area of the drawn canceller core (reported) | | 191,302 um2 | | | drawn checks | layout |
 
 In the closed-loop runs the calibration took 0.725 us from enable at every corner, the codes were
-I -15, -14 and -15 and Q +15, +15 and +16 (tt, ss_cold, ff_hot), the MSB trial settled to a quarter
-LSB within 44 to 48 ns (the FSM waits 60 ns before the decision that follows it), vref's mean with
-the LO running was 446 mV (tt), 424 mV (ss_cold) and 467 mV (ff_hot), lo_tx's centre sat within
-0.44 degree of lo0's window centre, the transmitter's held phase within 0.49 degree of lo_tx's
-pulse centre, and the supply power was 15.8 mW at tt. The code-zero vector is taken with the
-transmitter 10 dB low and scaled; at tt the full-level vector and the scaled one agreed within
-0.03 dB in a closed-loop run on an earlier canceller draft, whose schedule still took both. The
-last SAR decision on each axis falls near the comparator's threshold, so one run's residue is
-chance within about half an LSB an axis: for the 3/4-range leak at 45 degrees the quantisation
-alone bounds the cancellation near 29 dB. The measured 22.2 to 27.7 dB is set mostly by the
-canceller's axes, which follow the receive path within 0.6 to 1.3 degrees but lie -4.1, -2.8 and
--5.6 degrees off the comparators' axes (`lo_axis_angle_deg` in codemap), so one I-then-Q pass
-leaves the Q search's share on the I axis. The FSM's multi-pass mode (two passes hold 20 dB up to
-20 degrees in the FSM bench, at 1.425 us) is built, but the closed loop runs one pass.
+I -15, -15 and -16 and Q +16, +16 and +17 (tt, ss_cold, ff_hot), the MSB trial settled to a quarter
+LSB within 41 to 46 ns (the FSM waits 60 ns before the decision that follows it), vref's mean with
+the LO running was 447 mV (tt), 425 mV (ss_cold) and 467 mV (ff_hot), lo_tx's centre sat within
+0.33 degree of lo0's window centre, the transmitter's held phase within 0.32 degree of lo_tx's
+pulse centre, and the supply power was 17.2 mW at tt. The code-zero vector is taken with the
+transmitter 10 dB low and scaled. The last SAR decision on each axis falls near the comparator's
+threshold, so one run's residue is chance within about half an LSB an axis: for the 3/4-range leak
+at 45 degrees the quantisation alone bounds the cancellation near 29 dB. One I-then-Q pass also
+leaves the Q search's share on the I axis, because the canceller's axes lie -3.2, -2.4 and -4.9
+degrees off the comparators' axes (`lo_axis_angle_deg` in codemap); the closed loop runs one pass.
 
-In the same run the canceller's full scale was 1.024 A_FR (tt), 1.064 (ss_cold) and 0.975
-(ff_hot), inside the plan's window of 0.95 to 1.08, its compression 1.7 to 2.2% at full code, and
-the worst measured code lay 0.40% (tt), 0.70% (ss_cold) and 0.36% (ff_hot) of A_FR off the fitted
+In the same run the canceller's full scale was 1.009 A_FR (tt), 1.034 (ss_cold) and 0.967
+(ff_hot), inside the plan's window of 0.95 to 1.08, its compression 1.4 to 2.0% at full code, and
+the worst measured code lay 0.67% (tt), 0.72% (ss_cold) and 0.55% (ff_hot) of A_FR off the fitted
 map, against the 0.5% that the map's definition allows. The start-up bench settled every line
-within 2% by 203 to 314 ns after the ramp. The LO generator's own bench, which no row uses and so
-the sign-off does not run, gave windows of 589 to 612 ps (0.943 to 0.962 T/4), a gap of 18 to
-27 ps between neighbouring phases, window centres within 0.58 degree of quadrature and lo_tx's
-centre within 0.34 degree of lo0's at every corner, with clk_cal at 100 MHz (`signoff sim` of the
-lo_gen bench at each corner before the CI run, with the deck and the smooth clk2x of commit a394088;
-the LO's loads do not depend on the canceller's Cu, which changed during those runs).
+within 2% by 201 to 319 ns after the ramp. The carry bench of the drawn canceller took 10.4 to
+10.8 CPU-minutes a corner.
+
+The drawing moved some figures against the schematic run of d389e6e: the rotation at ss_cold rose
+from 1.33 to 2.75 degrees and the largest step from 3.50 to 3.74%, the power at tt from 15.8 to
+17.2 mW (stronger code decoders and lo_tx's extra load), and the cancellation at ff_hot from 22.2
+to 26.4 dB. The cause of the larger rotation was not isolated. The project's own aims for the
+worst corner (25 dB of cancellation, 22 dB of gain, 3.6% and 1.5 degrees for the code map, 20 mW
+at tt) are met except the cancel bench at ss_cold (23.7 dB), the gain at ss_cold (21.6 dB), the
+largest step at ss_cold (3.74%) and the rotation at tt and ss_cold (1.89 and 2.75 degrees).
 
 Rows that are not met or not built yet are listed in `signoff/pending`, with the reason; CI prints
 that list.
 
 ## The drawn canceller
 
-The canceller core is drawn by `layout/canceller.py` (`make layout`) and takes 711 x 242 um,
-172,390 um2, with the four Cs of 6.5 pF along its top, the four banks below them and the code
-decoders' kit cells in one row. Each bank's 31.5 units sit in a common-centroid array of 5.5 um MIM
+The canceller core is drawn by `layout/canceller.py` (`make layout`) and takes 191,302 um2 (its
+bounding box, in the CI run above), with the four Cs of 6.5 pF along its top, the four banks below
+them and the code decoders' kit cells in one row to their left. Each bank's 31.5 units sit in a common-centroid array of 5.5 um MIM
 plates inside a ring of dummies, on met3 plates tied to vss. Both of the kit's DRC decks find
 nothing in it, LVS matches its 505 devices and 25 ports, and Magic's capacitance extraction gives
-7,164 fF of wiring. The unit top plates carry about 12 fF of wiring each, so the plates are drawn
+7,588 fF of wiring (`signoff run signoff/canceller.toml --only drc,lvs,pex` on the same commit). The unit top plates carry about 12 fF of wiring each, so the plates are drawn
 small enough that plate and wiring together keep the schematic's weight, and stubs on the
 8-unit and 16-unit weights keep every carry within 0.09 LSB in the extraction
 (`python3 layout/weights.py`). Every bench of both configurations simulates this extraction,
@@ -172,7 +176,8 @@ corners of `corners/crossed.toml`, outside CI.
 output common modes and the five bias lines sit inside their windows for the last 150 ns. Every
 other whole-circuit bench starts from the DC operating point and fails unless vref (0.40 to
 0.50 V) and both output common modes (0.60 to 1.00 V) are inside their windows at time zero. The
-operating point has more than one solution, so these benches set a nodeset of 0.45 V on vref.
+operating point has more than one solution, so these benches set nodesets of 0.45 V on vref and
+0.8 V on the outputs, and the command benches also 0.45 V on the summing nodes.
 
 Both ports are coupled by 100 pF capacitors, which the operating point leaves at their settled
 voltage. The replica's 50 ohm termination sits on the source side of its capacitor, as the radio's

@@ -34,7 +34,7 @@ def fail(message):
 def read(path):
     """Each net's MIM capacitance and its coupling to every other net, in farads."""
     if not os.path.exists(path):
-        fail(f"{path} is missing; run 'signoff extract signoff/canceller.toml canceller' first")
+        fail(f"{path} is missing; run 'make layout' first")
     lines = []
     with open(path) as handle:
         for line in handle:

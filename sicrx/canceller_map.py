@@ -103,12 +103,14 @@ def figures(means):
 def main():
     try:
         setting = frontend.Setting.from_environment()
-        schematics = [os.path.join(setting.root, "spice", f"{name}.spice") for name in SCHEMATICS + ["sicrx"]]
+        blocks = [os.path.join(setting.root, "spice", f"{name}.spice") for name in SCHEMATICS]
+        top = os.path.join(setting.root, "spice", "sicrx.spice")
         cells = os.path.join(setting.folder, "kit_cells.spice")
         with open(cells, "w") as handle:
             handle.write("* kit cells of the schematic blocks, copied from the kit's library\n")
-            handle.write(kit_cells(schematics, setting.netlist))
-        setting.schematics = [cells] + schematics[:-1]
+            handle.write(kit_cells(blocks + [top], setting.netlist))
+        # the deck reads the top level itself
+        setting.schematics = [cells] + blocks
         print(f"{BENCH}: corner {setting.corner}, {setting.supply} V, {setting.temperature} C", flush=True)
         runs = plan()
         frontend.simulate(runs, setting, BENCH)

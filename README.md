@@ -86,7 +86,8 @@ bounding box, in the CI run above), with the four Cs of 6.5 pF along its top, th
 them and the code decoders' kit cells in one row to their left. Each bank's 31.5 units sit in a common-centroid array of 5.5 um MIM
 plates inside a ring of dummies, on met3 plates tied to vss. Both of the kit's DRC decks find
 nothing in it, LVS matches its 505 devices and 25 ports, and Magic's capacitance extraction gives
-7,588 fF of wiring (`signoff run signoff/canceller.toml --only drc,lvs,pex` on the same commit). The unit top plates carry about 12 fF of wiring each, so the plates are drawn
+7,588 fF of wiring (`signoff run signoff/canceller.toml --only drc,lvs,pex` on the working tree
+that became 6a2133e, whose drawing e86e002 keeps; the CI run above passed the same checks). The unit top plates carry about 12 fF of wiring each, so the plates are drawn
 small enough that plate and wiring together keep the schematic's weight, and stubs on the
 8-unit and 16-unit weights keep every carry within 0.09 LSB in the extraction
 (`python3 layout/weights.py`). Every bench of both configurations simulates this extraction,
@@ -101,8 +102,9 @@ The SAR nulls each comparator's input, so the offsets of the TIA and the compara
 residue. At the TIA output the TIA's input offset is multiplied by its DC noise gain, which the
 offset bench measures on the receive network: 9.1 at code 0 and 19.8 at full code at ss_cold. The
 plan allows a 3-sigma residue of 1.3% of A_FR, 20 mV of the 1.55 V differential A_FR that codemap
-gave at ss_cold in the CI run of d389e6e. Figures from `signoff sim` with 30 mismatch samples at
-ss_cold (schematic; the TIA and the comparator are not drawn):
+gave at ss_cold in the CI run of d389e6e. Figures from `signoff sim` runs with 30 mismatch samples
+at ss_cold on the schematics as committed in 362168d (the TIA and the comparator are not drawn and
+have not changed since; the weights were taken with the 6.0 um unit plate that e86c9da shrank):
 
 | Offset, sigma of 30 samples at ss_cold | Measured | Budget |
 | --- | --- | --- |

@@ -1,6 +1,6 @@
 # sicrx build and test targets
 
-.PHONY: all fsm fsm-bench test closed-loop signoff layout crossed-corners clean
+.PHONY: all fsm fsm-bench test closed-loop signoff layout wiring crossed-corners clean
 
 all: fsm
 
@@ -24,6 +24,11 @@ layout:
 	python3 layout/canceller.py
 	signoff extract layout/extract.toml canceller
 	python3 layout/reduce.py build/extracted/canceller.spice build/layout/canceller_sim.spice
+
+# Extract the drawn canceller with its wire resistance and report each net class against its budget.
+wiring:
+	signoff extract layout/extract_rc.toml canceller --to build/extracted_rc --out build/signoff/extract_rc
+	python3 layout/wiring.py build/extracted_rc/canceller.spice
 
 # Crossed corners, outside CI
 CROSSED_CORNERS = ss_cold_plow ss_hot_1v62 ss_hot_1v98 ff_hot_1v62 ff_cold_phigh tt_phigh tt_plow

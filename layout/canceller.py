@@ -53,8 +53,13 @@ def pin(cell, spec, name, x1, y1, x2, y2):
     cell.shapes(layer(LABEL[spec])).insert(text)
 
 
-def place(parent, child, x, y):
-    parent.insert(db.CellInstArray(child.cell_index(), db.Trans(um(x), um(y))))
+def place(parent, child, x, y, mirror=False):
+    """Places the child's origin at (x, y); mirrored, its right edge at x + width lies there."""
+    if mirror:
+        trans = db.Trans(db.Trans.M90, um(x + child.dbbox().right), um(y))
+    else:
+        trans = db.Trans(um(x), um(y))
+    parent.insert(db.CellInstArray(child.cell_index(), trans))
 
 
 # vias, each centred on (x, y)
@@ -103,11 +108,13 @@ LG = 0.15
 FINGER = SD + LG
 
 
-def nmos(cell, x0, y0, wf, nf, gate_side, a_to, b_to, g_to):
+def nmos(cell, x0, y0, wf, nf, gate_side, a_to, b_to, g_to, a_cuts=1, b_cuts=1, strap=False):
     """Draws an LVT NMOS of nf fingers, each wf wide, with its diffusion's lower left corner
     at (x0, y0). Even columns (a) run on met1 to the met2 track at y = a_to, odd columns (b)
-    to b_to and the gate riser to g_to, each ending in a via1. Returns the x of each column
-    and of the gate riser."""
+    to b_to and the gate riser to g_to, each ending in a_cuts or b_cuts via1 stacked across
+    the track. With strap, the gate's li1 strip is also contacted between the columns that
+    leave on the other side, under a met2 strap. Returns the x of each column and of the
+    gate riser."""
     length = nf * FINGER + SD
     box(cell, DIFF, x0, y0, x0 + length, y0 + wf)
 
@@ -129,11 +136,14 @@ def nmos(cell, x0, y0, wf, nf, gate_side, a_to, b_to, g_to):
             box(cell, MCON, xc - 0.085, yb, xc + 0.085, yb + 0.17)
         low, high = mcon_first - 0.06, mcon_first + mcon_span + 0.06
         target = a_to if i % 2 == 0 else b_to
+        cuts = a_cuts if i % 2 == 0 else b_cuts
+        reach = 0.16 + (cuts - 1) * 0.16
         if target > y0:
-            box(cell, M1, xc - 0.13, low, xc + 0.13, target + 0.16)
+            box(cell, M1, xc - 0.13, low, xc + 0.13, target + reach)
         else:
-            box(cell, M1, xc - 0.13, target - 0.16, xc + 0.13, high)
-        via1(cell, xc, target)
+            box(cell, M1, xc - 0.13, target - reach, xc + 0.13, high)
+        for k in range(cuts):
+            via1(cell, xc, target + (k - (cuts - 1) / 2) * 0.32)
         columns.append(xc)
 
     # gates, poly bus, contacts and the riser
@@ -163,6 +173,17 @@ def nmos(cell, x0, y0, wf, nf, gate_side, a_to, b_to, g_to):
     else:
         box(cell, M1, riser - 0.13, g_to - 0.16, riser + 0.13, ym + 0.145)
     via1(cell, riser, g_to)
+
+    # Strap the gate strip between the columns that leave on the other side, so that no
+    # finger sits more than half a column pitch of li1 from a contact.
+    if strap:
+        free = [xc for i, xc in enumerate(columns)
+                if ((a_to if i % 2 == 0 else b_to) > y0) != (sign > 0) and gx1 < xc < gx2]
+        for xc in free:
+            box(cell, MCON, xc - 0.085, ym - 0.085, xc + 0.085, ym + 0.085)
+            via1(cell, xc, ym)
+        via1(cell, riser, ym)
+        hwire(cell, M2, min(free + [riser]), riser, ym, 0.32)
     return columns, riser
 
 
@@ -291,12 +312,65 @@ DEVICES = [
     ("bn", 2.25, "n_pos", "mb", "n", "bottom"),
     ("br", 1.26, "vref", "mb", "u", "bottom"),
 ]
-ABOVE = ["cs_a", "ma", "cs_b", "mb", "sh_a", "dp_a", "sh_b", "dp_b"]
+ABOVE = ["ma", "cs_a", "mb", "cs_b", "sh_a", "dp_a", "sh_b", "dp_b"]
 BELOW = ["top", "n_pos", "n_neg", "vref", "p", "n", "u"]
 BANK_PORTS = ["cs_a", "cs_b", "sh_a", "sh_b", "dp_a", "dp_b", "n_pos", "n_neg", "vref"]
 TRACK_PITCH = 1.0       # switch row tracks, apart to keep the phases and summing nodes off each other
+# Shared switch row tracks: met2 width, via1 cuts per column and the met4 strap above them. The
+# summing nodes, vref and the Cs nets carry each dump and share through a few ohms at most, and
+# the phases drive 40 to 140 um of gate each, so every one of them is strapped along the row.
+TRACK = {
+    "n_pos": (1.2, 3, 3.0), "n_neg": (1.2, 3, 3.0), "vref": (1.2, 3, 3.0),
+    "cs_a": (1.2, 3, 3.0), "cs_b": (1.2, 3, 3.0),
+    "sh_a": (0.5, 1, 0.0), "dp_a": (0.5, 1, 0.0), "sh_b": (0.5, 1, 0.0), "dp_b": (0.5, 1, 0.0),
+}
+# Cs nets of two paths apart, so that the paths' charges couple little
+STRAP_GAP = {("cs_a", "cs_b"): 1.0}
+LOCAL_TRACK = (0.32, 1, 0.0)
+# bank port risers on met3, on the right of the row
+RISER = {"n_pos": 2.4, "n_neg": 2.4, "vref": 2.4, "cs_a": 2.4, "cs_b": 2.4,
+         "sh_a": 1.2, "dp_a": 1.2, "sh_b": 1.2, "dp_b": 1.2}
+RISER_GAP = 0.6
+STACK_STEP = 2.0        # strap stacks along the row
+RISERS = {}             # cell name -> net -> (x1, x2) of its met3 riser at the cell's edge
+
+
+def track_offsets(nets):
+    """Distance of each track from the first, spaced by its met2 width and its strap's."""
+    offsets, placed = {}, []
+    for net in nets:
+        m2, _, m4 = TRACK.get(net, LOCAL_TRACK)
+        offset = 0.0
+        for other, at in placed:
+            o2, _, o4 = TRACK.get(other, LOCAL_TRACK)
+            offset = max(offset, at + max(TRACK_PITCH, (m2 + o2) / 2 + 0.3))
+            if m4 and o4:
+                gap = STRAP_GAP.get((other, net), 0.3)
+                offset = max(offset, at + (m4 + o4) / 2 + gap)
+        offsets[net] = offset
+        placed.append((net, offset))
+    return offsets
+
+
+def via_array(cell, maker, x1, y1, x2, y2, pitch, margin):
+    """A grid of vias of one kind filling the rectangle, each drawn with its own pads."""
+    nx = max(1, int((x2 - x1 - 2 * margin) / pitch + 1e-6) + 1)
+    ny = max(1, int((y2 - y1 - 2 * margin) / pitch + 1e-6) + 1)
+    x0 = (x1 + x2) / 2 - (nx - 1) * pitch / 2
+    y0 = (y1 + y2) / 2 - (ny - 1) * pitch / 2
+    for i in range(nx):
+        for j in range(ny):
+            maker(cell, x0 + i * pitch, y0 + j * pitch)
 RUN_PITCH = 2.0     # top plate runs, spaced to keep their coupling small against Cu
-CHANNEL_PITCH = 1.6     # main channel, wide apart to keep the phases off each other and off cs
+# main channel buses on met4, widths in um: about 2 ohm from a pin to the farthest bank
+BUS = {"vg_ip": 6.0, "vg_in": 6.0, "vg_qp": 6.0, "vg_qn": 6.0, "vref": 5.0,
+       "cs0": 8.0, "cs1": 8.0, "cs2": 8.0, "cs3": 8.0,
+       "lo0": 2.5, "lo1": 2.5, "lo2": 2.5, "lo3": 2.5, "xs": 6.0}
+BUS_GAP = 1.0
+# phases and Cs nets wider apart: the phases load each other, and the Cs nets carry the paths'
+# charges
+BUS_GAP_OF = {"lo0": 2.0, "lo2": 2.0, "lo1": 2.0, "lo3": 2.0, "cs0": 2.0, "cs2": 2.0, "cs1": 2.0,
+              "cs3": 2.0}
 PLATE_MARGIN = 0.3
 ROW_STRAP = 1.0
 STUB_RISER = 2.0        # t3 riser width over its met3 strip
@@ -304,8 +378,10 @@ STUB_PLATE = (14.2, 40.0)       # t4 plate, width and height
 STUB_LOW = (3.0, 4.0)       # t3 plate, width and height
 
 
+# Fingers of at most 4.5 um: a gate finger's own poly sets most of the delay from the LO track
+# to the gate, and that delay grows with the square of the finger's width.
 def fingers(k):
-    return max(1, int(k / 4))
+    return max(1, int(k / 2))
 
 
 def draw_bank():
@@ -363,10 +439,11 @@ def draw_bank():
             track_y.setdefault(weight, []).append(yc)
 
     # switch row
-    row_y = ay + 5 * PITCH_Y + CU + 2.0 + 1.0 + 6 * RUN_PITCH + 1.0 + 0.6 + 7 * TRACK_PITCH + 1.4
-    below_y = {net: row_y - 1.4 - i * TRACK_PITCH for i, net in enumerate(BELOW)}
+    below_offset = track_offsets(BELOW)
+    row_y = ay + 5 * PITCH_Y + CU + 2.0 + 1.0 + 6 * RUN_PITCH + 1.0 + 0.6 + 1.0 + 1.4 + max(below_offset.values())
+    below_y = {net: row_y - 1.4 - offset for net, offset in below_offset.items()}
     wf_max = 2.25 * 16 / fingers(16)
-    above_y = {net: row_y + wf_max + 1.4 + i * TRACK_PITCH for i, net in enumerate(ABOVE)}
+    above_y = {net: row_y + wf_max + 1.4 + offset for net, offset in track_offsets(ABOVE).items()}
     tap_low = min(below_y.values()) - 0.6 - 0.41
     tap_high = max(above_y.values()) + 0.6
 
@@ -380,7 +457,9 @@ def draw_bank():
             a_to = below_y[a_net]
             b_to = above_y[b_net]
             g_to = above_y[g_net] if side == "top" else below_y[g_net]
-            columns, riser = nmos(cell, x, row_y, wf, nf, side, a_to, b_to, g_to)
+            a_cuts = TRACK.get(a_net, LOCAL_TRACK)[1]
+            b_cuts = TRACK.get(b_net, LOCAL_TRACK)[1]
+            columns, riser = nmos(cell, x, row_y, wf, nf, side, a_to, b_to, g_to, a_cuts, b_cuts)
             for i, xc in enumerate(columns):
                 net = a_net if i % 2 == 0 else b_net
                 segments.setdefault((net, unit), []).append(xc)
@@ -391,24 +470,30 @@ def draw_bank():
     box(cell, NSDM, ax - 2.0 - 0.3, row_y - 0.3, row_end, row_y + wf_max + 0.3)
     box(cell, LVTN, ax - 2.0 - 0.3, row_y - 0.95, row_end, row_y + wf_max + 0.95)
 
-    # tracks, local to a unit or running to the port column
-    port_x0 = row_end + 1.0
-    port_x = {net: port_x0 + i * 0.8 for i, net in enumerate(BANK_PORTS)}
+    # tracks, local to a unit or shared along the row
     for (net, unit), xs in segments.items():
         y = above_y[net] if net in above_y else below_y[net]
-        if net in port_x:
+        if net in BANK_PORTS:
             continue
         hwire(cell, M2, min(xs), max(xs), y, 0.32)
     for net in BANK_PORTS:
         y = above_y[net] if net in above_y else below_y[net]
         xs = [x for (n, u), v in segments.items() if n == net for x in v]
-        hwire(cell, M2, min(xs), port_x[net], y, 0.32)
-        via2(cell, port_x[net], y)
+        hwire(cell, M2, min(xs), max(xs), y, TRACK[net][0])
+
+    # port risers on met3 right of the row, the widest nearest it
     top_edge = tap_high + 0.41 + 1.5
+    port_x, x = {}, row_end + 1.5
     for net in BANK_PORTS:
+        port_x[net] = x + RISER[net] / 2
+        x += RISER[net] + RISER_GAP
+    RISERS["cbank"] = {}
+    for net in BANK_PORTS:
+        half = RISER[net] / 2
         y = above_y[net] if net in above_y else below_y[net]
-        box(cell, M3, port_x[net] - 0.2, y - 0.2, port_x[net] + 0.2, top_edge)
-        pin(cell, M3, net, port_x[net] - 0.2, top_edge - 0.6, port_x[net] + 0.2, top_edge)
+        box(cell, M3, port_x[net] - half, y - max(TRACK[net][0], TRACK[net][2]) / 2, port_x[net] + half, top_edge)
+        pin(cell, M3, net, port_x[net] - half, top_edge - 0.6, port_x[net] + half, top_edge)
+        RISERS["cbank"][net] = (port_x[net] - half, port_x[net] + half)
 
     # taps, tied to the vss plate on the left
     for ty in (tap_low, tap_high):
@@ -450,6 +535,29 @@ def draw_bank():
         via2(cell, drops[weight], below_y["top"])
         run_at[weight] = run_y
 
+    # met4 straps over the shared tracks, stacked down to them between the top plate drops,
+    # and joined to their risers
+    first = min(x for v in segments.values() for x in v)
+    last = max(x for v in segments.values() for x in v)
+    for net in BANK_PORTS:
+        y = above_y[net] if net in above_y else below_y[net]
+        m2, _, m4 = TRACK[net]
+        half = RISER[net] / 2
+        xs = [x for (n, u), v in segments.items() if n == net for x in v]
+        if not m4:
+            box(cell, M2, max(xs), y - m2 / 2, port_x[net] + half, y + m2 / 2)
+            via_array(cell, via2, port_x[net] - half, y - m2 / 2, port_x[net] + half, y + m2 / 2, 0.5, 0.2)
+            continue
+        box(cell, M4, first - 0.3, y - m4 / 2, port_x[net] + half, y + m4 / 2)
+        via_array(cell, via3, port_x[net] - half, y - m4 / 2, port_x[net] + half, y + m4 / 2, 0.5, 0.25)
+        x = min(xs)
+        while x <= max(xs):
+            if net in above_y or all(abs(x - d) > 1.6 for d in drops.values()):
+                for dx in (-0.25, 0.25):
+                    via2(cell, x + dx, y)
+                    via3(cell, x + dx, y)
+            x += STACK_STEP
+
     # Add wiring over vss to t3 and t4, which carry the least per unit: t3's riser widens over
     # a met3 strip in its gap, and t4 gets a met4 plate over met3 right of the array.
     gap_x = ax + GAPS[8] * PITCH_X + CU
@@ -489,37 +597,59 @@ def draw_bank():
 def draw_sampler():
     cell = layout.create_cell("csampler")
     tap_y = 0.6
-    below = ["rst", "lo", "vref", "xs"]
-    below_y = {net: tap_y + 0.41 + 0.6 + i * TRACK_PITCH for i, net in enumerate(below)}
-    row_y = below_y["xs"] + 1.4
-    wf = 5.0
-    cs_y = row_y + wf + 1.4
-    x = 2.5
-    xs_cols, lo_x = nmos(cell, x, row_y, wf, 12, "bottom", below_y["xs"], cs_y, below_y["lo"])
-    x = lo_x + 0.75
-    vref_cols, rst_x = nmos(cell, x, row_y, wf, 10, "bottom", below_y["vref"], cs_y, below_y["rst"])
-    row_end = rst_x + 0.75
-    box(cell, NSDM, 2.2, row_y - 0.3, row_end, row_y + wf + 0.3)
-    box(cell, LVTN, 2.2, row_y - 0.95, row_end, row_y + wf + 0.95)
 
-    # tracks and their pins at the bottom edge
-    pin_x = {net: row_end + 1.0 + i * 0.8 for i, net in enumerate(["xs", "vref", "lo", "rst", "cs"])}
-    hwire(cell, M2, xs_cols[0], pin_x["xs"], below_y["xs"], 0.32)
-    hwire(cell, M2, vref_cols[0], pin_x["vref"], below_y["vref"], 0.32)
-    hwire(cell, M2, lo_x, pin_x["lo"], below_y["lo"], 0.32)
-    hwire(cell, M2, rst_x, pin_x["rst"], below_y["rst"], 0.32)
-    hwire(cell, M2, xs_cols[1], pin_x["cs"], cs_y, 0.32)
-    for net in ["xs", "vref", "lo", "rst"]:
-        via2(cell, pin_x[net], below_y[net])
-        box(cell, M3, pin_x[net] - 0.2, 0.0, pin_x[net] + 0.2, below_y[net] + 0.2)
-    via2(cell, pin_x["cs"], cs_y)
-    box(cell, M3, pin_x["cs"] - 0.2, 0.0, pin_x["cs"] + 0.2, cs_y + 0.2)
-    for net in ["xs", "vref", "lo", "rst", "cs"]:
-        pin(cell, M3, net, pin_x[net] - 0.2, 0.0, pin_x[net] + 0.2, 0.6)
+    # tracks below the row, from the tap up: met2 width and via1 cuts per column
+    spec = {"rst": (0.6, 1), "lo": (0.6, 1), "vref": (1.2, 3), "xs": (1.6, 4)}
+    below_y, edge = {}, tap_y + 0.41 + 0.45
+    for net in ["rst", "lo", "vref", "xs"]:
+        below_y[net] = edge + spec[net][0] / 2
+        edge += spec[net][0] + 0.4
+    row_y = edge - 0.4 + 1.0
+    wf = 2.5
+    cs_y = row_y + wf + 1.4
+
+    # Both switches take their gates from li1 strips strapped on every free column: the LO
+    # edge then reaches the middle fingers through met2, not through micrometres of li1.
+    xs_riser = (1.2, 5.2)
+    x = xs_riser[1] + 1.9
+    xs_cols, lo_x = nmos(cell, x, row_y, wf, 24, "bottom", below_y["xs"], cs_y, below_y["lo"],
+                         a_cuts=4, b_cuts=3, strap=True)
+    x = lo_x + 0.75
+    vref_cols, rst_x = nmos(cell, x, row_y, wf, 20, "bottom", below_y["vref"], cs_y, below_y["rst"],
+                            a_cuts=3, b_cuts=3, strap=True)
+    row_end = rst_x + 0.75
+    box(cell, NSDM, xs_riser[1] + 1.6, row_y - 0.3, row_end, row_y + wf + 0.3)
+    box(cell, LVTN, xs_riser[1] + 1.6, row_y - 0.95, row_end, row_y + wf + 0.95)
+
+    # xs: met2 and a met3 strap from the riser on the left across the sampling switch
+    half = spec["xs"][0] / 2
+    box(cell, M2, xs_riser[0], below_y["xs"] - half, xs_cols[-1] + 0.3, below_y["xs"] + half)
+    box(cell, M3, xs_riser[0], below_y["xs"] - half, xs_cols[-1] + 0.3, below_y["xs"] + half)
+    box(cell, M3, xs_riser[0], 0.0, xs_riser[1], below_y["xs"] + half)
+    via_array(cell, via2, xs_riser[0], below_y["xs"] - half, xs_cols[-1], below_y["xs"] + half, 0.5, 0.2)
+    pin(cell, M3, "xs", xs_riser[0], 0.0, xs_riser[1], 0.6)
+    RISERS["csampler"] = {"xs": xs_riser}
+
+    # the other tracks, to risers right of the row and pins at the bottom edge
+    widths = {"vref": 2.4, "lo": 1.2, "rst": 1.2, "cs": 2.4}
+    tops = {"vref": below_y["vref"], "lo": below_y["lo"], "rst": below_y["rst"], "cs": cs_y}
+    track_width = {"vref": 1.2, "lo": 0.6, "rst": 0.6, "cs": 1.2}
+    starts = {"vref": vref_cols[0], "lo": lo_x, "rst": rst_x, "cs": xs_cols[1]}
+    x = row_end + 1.0
+    for net in ["vref", "lo", "rst", "cs"]:
+        x1, x2 = x, x + widths[net]
+        y, half = tops[net], track_width[net] / 2
+        hwire(cell, M2, starts[net], x2 - half, y, track_width[net])
+        box(cell, M3, x1, 0.0, x2, y + half)
+        via_array(cell, via2, x1, y - half, x2, y + half, 0.5, 0.2)
+        pin(cell, M3, net, x1, 0.0, x2, 0.6)
+        RISERS["csampler"][net] = (x1, x2)
+        x = x2 + 0.6
+    cs_pin_end = x
 
     # Cs on its vss plate, its top plate reached through a stack from the cs track
     plate_y = cs_y + 1.0
-    size = 56.86
+    size = 56.0
     box(cell, M3, 0.0, plate_y, size + 4.0, plate_y + size + 4.0)
     stack_x = (xs_cols[1] + xs_cols[-2]) / 2
     cs_plate(cell, 2.0, plate_y + 2.0, size, stack_x)
@@ -527,7 +657,7 @@ def draw_sampler():
     box(cell, M4, stack_x - 0.5, cs_y - 0.2, stack_x + 0.5, plate_y + 2.5)
 
     # tap strip, tied to the plate by a strap on the left
-    ptap(cell, 1.0, pin_x["cs"] + 1.0, tap_y)
+    ptap(cell, 1.0, cs_pin_end, tap_y)
     box(cell, M1, 0.0, tap_y + 0.06, 1.1, tap_y + 0.35)
     stack(cell, 0.3, tap_y + 0.205, 1, 3)
     box(cell, M3, 0.0, 0.0, 0.6, plate_y + 1.0)
@@ -544,11 +674,15 @@ def draw_port():
     rb_top, rb_bottom = poly_resistor(cell, 27.5, res_y, 0.35, 19.1)
     ptap(cell, 0.8, 40.0, tap_y)
 
-    # xs and vref down to the bottom edge
-    via1(cell, 2.5, rx_bottom)
-    via2(cell, 2.5, rx_bottom)
-    box(cell, M3, 2.3, 0.0, 2.7, rx_bottom + 0.2)
-    pin(cell, M3, "xs", 2.3, 0.0, 2.7, 0.6)
+    # xs from the whole width of Rx's contact head, vref down to the bottom edge
+    head = (2.0, rx_bottom - 0.85, 24.0, rx_bottom + 0.85)
+    box(cell, M2, *head)
+    box(cell, M3, *head)
+    via_array(cell, via1, *head, 0.5, 0.2)
+    via_array(cell, via2, *head, 0.5, 0.2)
+    box(cell, M3, 8.0, 0.0, 18.0, head[3])
+    pin(cell, M3, "xs", 8.0, 0.0, 18.0, 0.6)
+    RISERS["port"] = {"xs": (8.0, 18.0)}
     via1(cell, 27.5, rb_bottom)
     via2(cell, 27.5, rb_bottom)
     box(cell, M3, 27.3, 0.0, 27.7, rb_bottom + 0.2)
@@ -558,7 +692,9 @@ def draw_port():
     cap_x, cap_y = 31.5, res_y + 2.0
     box(cell, M3, cap_x - 2.0, cap_y - 2.0, cap_x + 9.6, cap_y + 9.6)
     mim(cell, cap_x, cap_y, 7.6)
-    via1(cell, 24.0, rx_top)
+    top_head = (2.0, rx_top - 0.85, 24.0, rx_top + 0.85)
+    box(cell, M2, *top_head)
+    via_array(cell, via1, *top_head, 0.5, 0.2)
     via1(cell, 27.5, rb_top)
     tx_y = rb_top
     box(cell, M2, 23.84, rx_top, 24.16, tx_y + 0.16)
@@ -743,39 +879,65 @@ def draw_top():
         box(top, M2, x - 0.16, upper_y[net], x + 0.16, bank_y + 0.3)
         via2(top, x, upper_y[net])
 
-    # main channel: vss bus on met4, signal tracks on met2
+    # main channel: the vss bus and a wide met4 bus for each net, met3 risers from the banks
+    # below and from the samplers and the port above, each joined to its bus by a via3 array
     bank_top = bank_y + bank_pins["vss"][1] + 0.3
     bus_y = bank_top + 1.6
-    channel = ["vg_ip", "vg_in", "vg_qp", "vg_qn", "vref", "lo0", "lo1", "lo2", "lo3",
-               "cs0", "cs2", "cs1", "cs3", "xs"]
-    track_y = {net: bank_top + 3.2 + i * CHANNEL_PITCH for i, net in enumerate(channel)}
-    drops = {net: [] for net in channel}
-    below_x = []
+    channel = ["vg_ip", "vg_in", "vg_qp", "vg_qn", "lo0", "lo2", "lo1", "lo3",
+               "cs0", "cs2", "cs1", "cs3", "vref", "xs"]
+    bus_y_of, edge = {}, bus_y + 1.0 + BUS_GAP
+    for net in channel:
+        bus_y_of[net] = edge + BUS[net] / 2
+        edge += BUS[net] + BUS_GAP_OF.get(net, BUS_GAP)
+    risers = {net: [] for net in channel}
+    below = []
     for index, (axis, nets) in enumerate(banks):
         bx = index * bank_pitch - bank_box.left
         for name in BANK_PORTS:
             net = nets.get(name, name)
-            px, py = bank_pins[name]
-            box(top, M3, bx + px - 0.2, bank_y + py, bx + px + 0.2, track_y[net])
-            via2(top, bx + px, track_y[net])
-            drops[net].append(bx + px)
-            below_x.append(bx + px)
+            x1, x2 = RISERS["cbank"][name]
+            y = bus_y_of[net]
+            box(top, M3, bx + x1, bank_y + bank_pins[name][1], bx + x2, y + BUS[net] / 2)
+            risers[net].append((bx + x1, bx + x2))
+            below.append((bx + x1, bx + x2))
         px, py = bank_pins["vss"]
         box(top, M3, bx + px - 0.3, bank_y + py, bx + px + 0.3, bus_y + 0.3)
         via3(top, bx + px, bus_y)
-        below_x.append(bx + px)
+        below.append((bx + px - 0.3, bx + px + 0.3))
 
-    # samplers and the port block above the channel, clear of the bank drops
-    upper_row = max(track_y.values()) + 1.5
+    # samplers and the port block above the channel, their risers clear of the banks'
+    upper_row = edge + 1.0
 
-    def clear(x, pins):
-        return all(abs(x + px - b) > 1.2 for px, _ in pins.values() for b in below_x)
+    # The left pair is mirrored, so that all four samplers take xs on their sides nearest
+    # the port.
+    mirrored = {"s0", "s2"}
+    sampler_width = sampler.dbbox().right
 
-    placements = []
-    x = 150.0
-    for item in ["s0", "s2", "port", "s1", "s3"]:
+    def span(item, x, x1, x2):
+        if item in mirrored:
+            return x + sampler_width - x2, x + sampler_width - x1
+        return x + x1, x + x2
+
+    def spans(item, x):
         pins = port_pins if item == "port" else sampler_pins
-        while not clear(x, pins):
+        widths = RISERS["port" if item == "port" else "csampler"]
+        result = []
+        for name, (px, _) in pins.items():
+            x1, x2 = widths.get(name, (px - 0.3, px + 0.3))
+            result.append(span(item, x, x1, x2))
+        return result
+
+    def clear(item, x):
+        return all(a2 + 0.6 < b1 or b2 + 0.6 < a1 for a1, a2 in spans(item, x) for b1, b2 in below)
+
+    # Centre the samplers over the banks' risers, so that each Cs net reaches its two banks
+    # through as little bus as the xs net allows.
+    placements = []
+    low = min(x1 for x1, _ in below)
+    high = max(x2 for _, x2 in below)
+    x = (low + high) / 2 - (4 * 64.0 + 45.0) / 2
+    for item in ["s0", "s2", "port", "s1", "s3"]:
+        while not clear(item, x):
             x += 0.5
         placements.append((item, x))
         x += (45.0 if item == "port" else 64.0)
@@ -787,29 +949,46 @@ def draw_top():
             tx_x, tx_y = port_pins["tx"]
             pin(top, M2, "tx", x + tx_x - 0.3, upper_row + tx_y - 0.16,
                 x + tx_x + 0.3, upper_row + tx_y + 0.16)
+            widths = RISERS["port"]
         else:
             k = int(item[1])
-            place(top, sampler, x, upper_row)
+            place(top, sampler, x, upper_row, mirror=item in mirrored)
             nets = {"xs": "xs", "vref": "vref", "lo": f"lo{k}", "rst": f"lo{(k + 2) % 4}",
                     "cs": f"cs{k}"}
             pins = sampler_pins
+            widths = RISERS["csampler"]
         for name, net in nets.items():
             px, py = pins[name]
-            box(top, M3, x + px - 0.2, track_y[net], x + px + 0.2, upper_row + py)
-            via2(top, x + px, track_y[net])
-            drops[net].append(x + px)
+            x1, x2 = span(item, x, *widths.get(name, (px - 0.2, px + 0.2)))
+            y = bus_y_of[net]
+            box(top, M3, x1, y - BUS[net] / 2, x2, upper_row + py)
+            risers[net].append((x1, x2))
+            if item != "port" and name == "lo":
+                pin(top, M4, net, x1, y - BUS[net] / 2, x2, y + BUS[net] / 2)
         px, py = pins["vss"]
-        box(top, M3, x + px - 0.3, bus_y - 0.3, x + px + 0.3, upper_row + py)
-        via3(top, x + px, bus_y)
+        x1, x2 = span(item, x, px - 0.3, px + 0.3)
+        box(top, M3, x1, bus_y - 0.3, x2, upper_row + py)
+        via3(top, (x1 + x2) / 2, bus_y)
 
-    # channel tracks, with the ports at their left ends
-    port_x = dec_x0 - 14.0
+    # buses, joined to every riser that reaches them; the summing node and vref pins lie
+    # midway along their buses
     for net in channel:
-        xs = drops[net]
-        if net.startswith(("lo", "vg", "vref")):
-            xs = xs + [port_x]
-            pin(top, M2, net, port_x - 0.2, track_y[net] - 0.2, port_x + 0.4, track_y[net] + 0.2)
-        hwire(top, M2, min(xs), max(xs), track_y[net], 0.4)
+        y, half = bus_y_of[net], BUS[net] / 2
+        low = min(x1 for x1, _ in risers[net])
+        high = max(x2 for _, x2 in risers[net])
+        box(top, M4, low, y - half, high, y + half)
+        for x1, x2 in risers[net]:
+            via_array(top, via3, x1, y - half, x2, y + half, 0.5, 0.25)
+        if net.startswith(("vg", "vref")):
+            middle = (low + high) / 2
+            pin(top, M4, net, middle - 1.0, y - half, middle + 1.0, y + half)
+
+    # xs carries the sampling current of all four paths: met5 doubles its bus
+    y, half = bus_y_of["xs"], BUS["xs"] / 2
+    low = min(x1 for x1, _ in risers["xs"])
+    high = max(x2 for _, x2 in risers["xs"])
+    box(top, M5, low, y - half, high, y + half)
+    via_array(top, via4, low, y - half, high, y + half, 3.0, 1.0)
     right = bank_pitch * len(banks) - 4.0
 
     # supplies: the row's rails at its left end, vss up to the bus

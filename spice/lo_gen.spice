@@ -86,7 +86,7 @@ xd3 gate3 lo3 vdd vss lo_driver
 * copy lo0's path for lo_tx
 xdt gate_tx lo_tx vdd vss lo_driver
 xmt vss lo_tx vss vss sky130_fd_pr__nfet_01v8_lvt w=320 l=0.15 nf=16 ad=46.4 as=52.2 pd=324.64 ps=365.22 $ with the 100 fF at the pin, matches lo0's 391 um of switch gates and 80 fF of wire
-xct lo_tx vss sky130_fd_pr__cap_mim_m3_1 w=9.33 l=9.33 $ 180 fF: lo0 now carries 220 fF of extracted canceller wiring and 40 fF between blocks, 180 fF more than the 80 fF that xmt matches
+xct lo_tx vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1 $ 300 fF: lo0 now carries 350 fF of extracted canceller wiring and 40 fF between blocks, 310 fF more than the 80 fF that xmt matches
 
 * divide af by 4 for clk_cal
 xc1 af c1_n rst_n vss vss vdd vdd c1 c1_n sky130_fd_sc_hd__dfrbp_1

@@ -405,3 +405,50 @@ TIA offset over its budget
    and the fixed load 0.20 mV. The resistors alone exceed the budget, so meeting it needs a larger
    pair and common-mode devices and wider resistors. The TIA is unchanged and the miss is listed in
    ``signoff/pending``.
+
+Fifth cut: the canceller's wiring
+---------------------------------
+
+Channel on thin met2
+   The first drawing ran every channel net on met2 0.4 um wide along the 789 um core. An RC
+   extraction of it, read by ``layout/wiring.py``, gives 92 ps from lo3's pin to its sampler's
+   gates (32 ps apart over the four samplers), 115 ps to the other gates on a phase, 63 ohm of
+   wiring from Rx to a sampler switch, 264 ohm from a summing-node pin to a bank's select
+   switches, 122 ohm on the Cs nets and 264 ohm on vref, none of which the capacitance-only
+   extraction that the benches simulate can show. The second drawing puts each net on a met4 bus
+   in the channel or a met4 strap along each bank's switch row, joined by met3 risers and via3
+   arrays, centres the samplers over the banks and places each LO pin at its sampler. The same
+   report then gives 3.8 ps, 0.04 ps, 13.8 ps, 1.4, 4.3, 8.7 and 6.4 ohm.
+
+Gate fingers too wide
+   With the wiring widened, the sampler gates still came 8.0 ps after the pin and the 16-unit dump
+   switches 21.5 ps, because Magic extracts each finger's own poly and a 5 um finger delays its
+   6.4 fF of gate by about 6 ps. Fingers of at most 4.5 um in the banks and 2.5 um in the samplers
+   (24 and 20 fingers instead of 12 and 10), with the samplers' gate strips contacted between
+   every pair of columns under a met2 strap, brought these to 3.7 and 12.3 ps.
+
+xs shorted to vss
+   The sampler's new xs strap was first drawn with the track helper, which extends a wire by half
+   its width past each end. The strap's left end then touched the vss strap at the cell's edge,
+   and the extraction's LVS found no xs net. The strap is now a box of the exact extent.
+
+Strap stacks past their track
+   The via2 and via3 stacks that join each strap to its met2 track were first drawn along the whole
+   switch row, past the end of a net's own track, where pairs of via2 pads stood alone 0.13 um
+   apart (700 met2 spacing errors). The stacks now stay within each net's track.
+
+Tap distance
+   The strapped tracks pushed the row's tap strips so far apart that the middle of the tallest
+   devices' diffusion lay 15.0 um from the nearer strip, at LU.2's limit, and Magic and KLayout
+   flagged 809 spots. The phase tracks meet their delay budget on met2 0.5 um wide, so their
+   straps were dropped, and that distance is now 13.5 um.
+
+Wiring capacitance
+   The first wide channel raised the wiring on each LO phase from 230 to 580 fF (130 fF of it to
+   the neighbouring phases), on xs from 82 to 190 fF (23 fF of it to lo3's bus, next to it) and on
+   each Cs net from 210 to 400 fF. Phase buses 2.5 um wide and 2 um apart, no phase straps, the
+   Cs and vref buses between the phases and xs, and mirrored left samplers, so that xs spans 180
+   instead of 300 um, brought the phases to 350 fF and xs to 153 fF. Cs shrank from 56.86 to 56 um
+   so that the sampling node keeps its 6.7 pF, and lo_tx's dummy MIM grew from 180 to 300 fF. The
+   lo_gen bench then gives windows of at least 0.931 T/4 (ss_cold) and lo_tx within 0.21 (tt),
+   0.13 (ss_cold) and 0.46 degrees (ff_hot) of lo0.

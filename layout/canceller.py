@@ -279,6 +279,7 @@ PITCH_X, PITCH_Y, CU = 9.0, 9.6, 6.0
 # Drawn plates inside each 6 um site: each unit's top plate carries about 12 fF of wiring, which
 # the plates leave out so that plate and wiring together stay at the schematic's weight
 UNIT, HALF = 5.5, 3.55
+CS_SIDE = 56.0
 
 # Core rows of the array, bottom to top, by weight; the 16 units sit in every row and
 # the pairs around the centre, so each weight's centroid is the array's centre.
@@ -598,45 +599,33 @@ def draw_sampler():
     cell = layout.create_cell("csampler")
     tap_y = 0.6
 
-    # tracks below the row, from the tap up: met2 width and via1 cuts per column
-    spec = {"rst": (0.6, 1), "lo": (0.6, 1), "vref": (1.2, 3), "xs": (1.6, 4)}
+    # tracks below the reset switch, from the tap up: met2 width and via1 cuts per column
+    spec = {"rst": (0.6, 1), "vref": (1.2, 3)}
     below_y, edge = {}, tap_y + 0.41 + 0.45
-    for net in ["rst", "lo", "vref", "xs"]:
+    for net in ["rst", "vref"]:
         below_y[net] = edge + spec[net][0] / 2
         edge += spec[net][0] + 0.4
     row_y = edge - 0.4 + 1.0
     wf = 2.5
     cs_y = row_y + wf + 1.4
 
-    # Both switches take their gates from li1 strips strapped on every free column: the LO
-    # edge then reaches the middle fingers through met2, not through micrometres of li1.
-    xs_riser = (1.2, 5.2)
-    x = xs_riser[1] + 1.9
-    xs_cols, lo_x = nmos(cell, x, row_y, wf, 24, "bottom", below_y["xs"], cs_y, below_y["lo"],
-                         a_cuts=4, b_cuts=3, strap=True)
-    x = lo_x + 0.75
+    # The gate strip is strapped on every free column, so that the phase reaches the middle
+    # fingers through met2, not through micrometres of li1.
+    x = 2.5
     vref_cols, rst_x = nmos(cell, x, row_y, wf, 20, "bottom", below_y["vref"], cs_y, below_y["rst"],
                             a_cuts=3, b_cuts=3, strap=True)
     row_end = rst_x + 0.75
-    box(cell, NSDM, xs_riser[1] + 1.6, row_y - 0.3, row_end, row_y + wf + 0.3)
-    box(cell, LVTN, xs_riser[1] + 1.6, row_y - 0.95, row_end, row_y + wf + 0.95)
+    box(cell, NSDM, 2.2, row_y - 0.3, row_end, row_y + wf + 0.3)
+    box(cell, LVTN, 2.2, row_y - 0.95, row_end, row_y + wf + 0.95)
 
-    # xs: met2 and a met3 strap from the riser on the left across the sampling switch
-    half = spec["xs"][0] / 2
-    box(cell, M2, xs_riser[0], below_y["xs"] - half, xs_cols[-1] + 0.3, below_y["xs"] + half)
-    box(cell, M3, xs_riser[0], below_y["xs"] - half, xs_cols[-1] + 0.3, below_y["xs"] + half)
-    box(cell, M3, xs_riser[0], 0.0, xs_riser[1], below_y["xs"] + half)
-    via_array(cell, via2, xs_riser[0], below_y["xs"] - half, xs_cols[-1], below_y["xs"] + half, 0.5, 0.2)
-    pin(cell, M3, "xs", xs_riser[0], 0.0, xs_riser[1], 0.6)
-    RISERS["csampler"] = {"xs": xs_riser}
-
-    # the other tracks, to risers right of the row and pins at the bottom edge
-    widths = {"vref": 2.4, "lo": 1.2, "rst": 1.2, "cs": 2.4}
-    tops = {"vref": below_y["vref"], "lo": below_y["lo"], "rst": below_y["rst"], "cs": cs_y}
-    track_width = {"vref": 1.2, "lo": 0.6, "rst": 0.6, "cs": 1.2}
-    starts = {"vref": vref_cols[0], "lo": lo_x, "rst": rst_x, "cs": xs_cols[1]}
+    # tracks to risers right of the row and pins at the bottom edge
+    widths = {"vref": 2.4, "rst": 1.2, "cs": 2.4}
+    tops = {"vref": below_y["vref"], "rst": below_y["rst"], "cs": cs_y}
+    track_width = {"vref": 1.2, "rst": 0.6, "cs": 1.2}
+    starts = {"vref": vref_cols[0], "rst": rst_x, "cs": vref_cols[1]}
+    RISERS["csampler"] = {}
     x = row_end + 1.0
-    for net in ["vref", "lo", "rst", "cs"]:
+    for net in ["vref", "rst", "cs"]:
         x1, x2 = x, x + widths[net]
         y, half = tops[net], track_width[net] / 2
         hwire(cell, M2, starts[net], x2 - half, y, track_width[net])
@@ -647,14 +636,15 @@ def draw_sampler():
         x = x2 + 0.6
     cs_pin_end = x
 
-    # Cs on its vss plate, its top plate reached through a stack from the cs track
+    # Cs on its vss plate, its top plate reached through stacks from the cs track
     plate_y = cs_y + 1.0
-    size = 56.0
+    size = CS_SIDE
     box(cell, M3, 0.0, plate_y, size + 4.0, plate_y + size + 4.0)
-    stack_x = (xs_cols[1] + xs_cols[-2]) / 2
+    stack_x = (vref_cols[1] + vref_cols[-2]) / 2
     cs_plate(cell, 2.0, plate_y + 2.0, size, stack_x)
-    stack(cell, stack_x, cs_y, 2, 4)
-    box(cell, M4, stack_x - 0.5, cs_y - 0.2, stack_x + 0.5, plate_y + 2.5)
+    for dx in (-0.5, 0.0, 0.5):
+        stack(cell, stack_x + dx, cs_y, 2, 4)
+    box(cell, M4, stack_x - 0.8, cs_y - 0.25, stack_x + 0.8, plate_y + 2.5)
 
     # tap strip, tied to the plate by a strap on the left
     ptap(cell, 1.0, cs_pin_end, tap_y)
@@ -662,6 +652,62 @@ def draw_sampler():
     stack(cell, 0.3, tap_y + 0.205, 1, 3)
     box(cell, M3, 0.0, 0.0, 0.6, plate_y + 1.0)
     pin(cell, M3, "vss", 0.0, 0.0, 0.6, 0.6)
+    return cell
+
+
+# The four sampling switches side by side under one xs strap, which Rx's contact head joins at
+# the right end: xs stays a node of a few tens of fF, because its charge and its lag with Rx
+# both turn the canceller's vector.
+def draw_switches():
+    cell = layout.create_cell("cswitch")
+    tap_y = 0.6
+    lo_y = tap_y + 0.41 + 0.45 + 0.3
+    cs_y = lo_y + 0.3 + 0.4 + 0.6
+    row_y = cs_y + 0.6 + 1.3
+    wf = 2.5
+    xs_y = row_y + wf + 0.6 + 0.8
+    RISERS["cswitch"] = {}
+    x = 1.0
+    starts = []
+    for k in range(4):
+        cs_riser = (x, x + 2.4)
+        lo_riser = (x + 3.0, x + 4.2)
+        x0 = x + 0.3
+        columns, gate_x = nmos(cell, x0, row_y, wf, 24, "bottom", xs_y, cs_y, lo_y,
+                               a_cuts=4, b_cuts=3, strap=True)
+        starts.append(x0)
+
+        # Cs track and phase track, each to its riser and pin at the bottom edge
+        box(cell, M2, cs_riser[0], cs_y - 0.6, columns[-2] + 0.16, cs_y + 0.6)
+        box(cell, M3, cs_riser[0], 0.0, cs_riser[1], cs_y + 0.6)
+        via_array(cell, via2, cs_riser[0], cs_y - 0.6, cs_riser[1], cs_y + 0.6, 0.5, 0.2)
+        box(cell, M2, lo_riser[0], lo_y - 0.3, gate_x + 0.16, lo_y + 0.3)
+        box(cell, M3, lo_riser[0], 0.0, lo_riser[1], lo_y + 0.3)
+        via_array(cell, via2, lo_riser[0], lo_y - 0.3, lo_riser[1], lo_y + 0.3, 0.5, 0.2)
+        pin(cell, M3, f"cs{k}", cs_riser[0], 0.0, cs_riser[1], 0.6)
+        pin(cell, M3, f"lo{k}", lo_riser[0], 0.0, lo_riser[1], 0.6)
+        RISERS["cswitch"][f"cs{k}"] = cs_riser
+        RISERS["cswitch"][f"lo{k}"] = lo_riser
+        x = gate_x + 1.2
+    row_end = x
+    box(cell, NSDM, starts[0] - 0.3, row_y - 0.3, row_end - 0.4, row_y + wf + 0.3)
+    box(cell, LVTN, starts[0] - 0.3, row_y - 0.95, row_end - 0.4, row_y + wf + 0.95)
+
+    # xs on met2 and met3 over the whole row, open to the right for Rx
+    half = 0.8
+    box(cell, M2, 0.5, xs_y - half, row_end + 2.0, xs_y + half)
+    box(cell, M3, 0.5, xs_y - half, row_end + 2.0, xs_y + half)
+    via_array(cell, via2, 0.5, xs_y - half, row_end + 2.0, xs_y + half, 0.5, 0.2)
+    pin(cell, M3, "xs", row_end + 1.0, xs_y - half, row_end + 2.0, xs_y + half)
+
+    # tap strip and its vss pin
+    ptap(cell, 0.6, row_end, tap_y)
+    vss_x = row_end + 0.8
+    box(cell, M1, row_end - 0.2, tap_y + 0.06, vss_x + 0.3, tap_y + 0.35)
+    stack(cell, vss_x, tap_y + 0.205, 1, 3)
+    box(cell, M3, vss_x - 0.3, 0.0, vss_x + 0.3, tap_y + 0.5)
+    pin(cell, M3, "vss", vss_x - 0.3, 0.0, vss_x + 0.3, 0.6)
+    RISERS["cswitch"]["vss"] = (vss_x - 0.3, vss_x + 0.3)
     return cell
 
 
@@ -680,9 +726,8 @@ def draw_port():
     box(cell, M3, *head)
     via_array(cell, via1, *head, 0.5, 0.2)
     via_array(cell, via2, *head, 0.5, 0.2)
-    box(cell, M3, 8.0, 0.0, 18.0, head[3])
-    pin(cell, M3, "xs", 8.0, 0.0, 18.0, 0.6)
-    RISERS["port"] = {"xs": (8.0, 18.0)}
+    pin(cell, M3, "xs", 20.0, head[1], 24.0, head[3])
+    RISERS["port"] = {}
     via1(cell, 27.5, rb_bottom)
     via2(cell, 27.5, rb_bottom)
     box(cell, M3, 27.3, 0.0, 27.7, rb_bottom + 0.2)
@@ -884,7 +929,7 @@ def draw_top():
     bank_top = bank_y + bank_pins["vss"][1] + 0.3
     bus_y = bank_top + 1.6
     channel = ["vg_ip", "vg_in", "vg_qp", "vg_qn", "lo0", "lo2", "lo1", "lo3",
-               "cs0", "cs2", "cs1", "cs3", "vref", "xs"]
+               "cs0", "cs2", "cs1", "cs3", "vref"]
     bus_y_of, edge = {}, bus_y + 1.0 + BUS_GAP
     for net in channel:
         bus_y_of[net] = edge + BUS[net] / 2
@@ -905,71 +950,79 @@ def draw_top():
         via3(top, bx + px, bus_y)
         below.append((bx + px - 0.3, bx + px + 0.3))
 
-    # samplers and the port block above the channel, their risers clear of the banks'
+    # Samplers, the port block and the switch cluster above the channel, their risers clear
+    # of the banks'. The port is mirrored so that Rx's xs head faces the switches.
     upper_row = edge + 1.0
+    switches = draw_switches()
+    switch_pins = PINS["cswitch"]
+    cells = {"sampler": sampler, "port": port, "switches": switches}
+    pins_of = {"sampler": sampler_pins, "port": port_pins, "switches": switch_pins}
+    mirrored = {"port"}
 
-    # The left pair is mirrored, so that all four samplers take xs on their sides nearest
-    # the port.
-    mirrored = {"s0", "s2"}
-    sampler_width = sampler.dbbox().right
-
-    def span(item, x, x1, x2):
-        if item in mirrored:
-            return x + sampler_width - x2, x + sampler_width - x1
+    def span(kind, x, x1, x2):
+        if kind in mirrored:
+            width = cells[kind].dbbox().right
+            return x + width - x2, x + width - x1
         return x + x1, x + x2
 
-    def spans(item, x):
-        pins = port_pins if item == "port" else sampler_pins
-        widths = RISERS["port" if item == "port" else "csampler"]
-        result = []
-        for name, (px, _) in pins.items():
-            x1, x2 = widths.get(name, (px - 0.3, px + 0.3))
-            result.append(span(item, x, x1, x2))
-        return result
+    def spans(kind, x):
+        widths = RISERS[cells[kind].name]
+        return [span(kind, x, *widths.get(name, (px - 0.3, px + 0.3)))
+                for name, (px, _) in pins_of[kind].items() if name != "xs"]
 
-    def clear(item, x):
-        return all(a2 + 0.6 < b1 or b2 + 0.6 < a1 for a1, a2 in spans(item, x) for b1, b2 in below)
+    def clear(kind, x):
+        return all(a2 + 0.6 < b1 or b2 + 0.6 < a1 for a1, a2 in spans(kind, x) for b1, b2 in below)
 
-    # Centre the samplers over the banks' risers, so that each Cs net reaches its two banks
-    # through as little bus as the xs net allows.
-    placements = []
+    # Centre the row over the banks' risers, so that each Cs net reaches its two banks
+    # through as little bus as it can.
+    order = [("s0", "sampler"), ("s2", "sampler"), ("port", "port"), ("switches", "switches"),
+             ("s1", "sampler"), ("s3", "sampler")]
+    gaps = {"port": 0.0}
+    total = sum(cells[kind].dbbox().right + 4.0 for _, kind in order)
     low = min(x1 for x1, _ in below)
     high = max(x2 for _, x2 in below)
-    x = (low + high) / 2 - (4 * 64.0 + 45.0) / 2
-    for item in ["s0", "s2", "port", "s1", "s3"]:
-        while not clear(item, x):
+    x = (low + high) / 2 - total / 2
+    placements = []
+    for item, kind in order:
+        while not clear(kind, x):
             x += 0.5
-        placements.append((item, x))
-        x += (45.0 if item == "port" else 64.0)
-    for item, x in placements:
-        if item == "port":
-            place(top, port, x, upper_row)
-            nets = {"xs": "xs", "vref": "vref"}
-            pins = port_pins
-            tx_x, tx_y = port_pins["tx"]
-            pin(top, M2, "tx", x + tx_x - 0.3, upper_row + tx_y - 0.16,
-                x + tx_x + 0.3, upper_row + tx_y + 0.16)
-            widths = RISERS["port"]
+        placements.append((item, kind, x))
+        x += cells[kind].dbbox().right + gaps.get(item, 4.0)
+
+    for item, kind, x in placements:
+        place(top, cells[kind], x, upper_row, mirror=kind in mirrored)
+        pins = pins_of[kind]
+        widths = RISERS[cells[kind].name]
+        if kind == "port":
+            nets = {"vref": "vref"}
+            tx_x = x + cells[kind].dbbox().right - port_pins["tx"][0]
+            tx_y = port_pins["tx"][1]
+            pin(top, M2, "tx", tx_x - 0.3, upper_row + tx_y - 0.16, tx_x + 0.3, upper_row + tx_y + 0.16)
+            port_x = x
+        elif kind == "switches":
+            nets = {f"{name}{k}": f"{name}{k}" for name in ("cs", "lo") for k in range(4)}
+            switches_x = x
         else:
             k = int(item[1])
-            place(top, sampler, x, upper_row, mirror=item in mirrored)
-            nets = {"xs": "xs", "vref": "vref", "lo": f"lo{k}", "rst": f"lo{(k + 2) % 4}",
-                    "cs": f"cs{k}"}
-            pins = sampler_pins
-            widths = RISERS["csampler"]
+            nets = {"vref": "vref", "rst": f"lo{(k + 2) % 4}", "cs": f"cs{k}"}
         for name, net in nets.items():
             px, py = pins[name]
-            x1, x2 = span(item, x, *widths.get(name, (px - 0.2, px + 0.2)))
+            x1, x2 = span(kind, x, *widths.get(name, (px - 0.2, px + 0.2)))
             y = bus_y_of[net]
             box(top, M3, x1, y - BUS[net] / 2, x2, upper_row + py)
             risers[net].append((x1, x2))
-            if item != "port" and name == "lo":
+            if kind == "switches" and name.startswith("lo"):
                 pin(top, M4, net, x1, y - BUS[net] / 2, x2, y + BUS[net] / 2)
         px, py = pins["vss"]
-        x1, x2 = span(item, x, px - 0.3, px + 0.3)
+        x1, x2 = span(kind, x, px - 0.3, px + 0.3)
         box(top, M3, x1, bus_y - 0.3, x2, upper_row + py)
         via3(top, (x1 + x2) / 2, bus_y)
 
+    # xs: Rx's contact head to the switches' strap, on met3 along the port's edge
+    head_x1, head_y1 = span("port", port_x, 20.0, 24.0)[0], upper_row + port_pins["xs"][1] - 0.85
+    strap_y = upper_row + switch_pins["xs"][1]
+    box(top, M3, head_x1, head_y1, switches_x, strap_y + 0.8)
+    box(top, M3, switches_x - 0.1, strap_y - 0.8, switches_x + 2.0, strap_y + 0.8)
     # buses, joined to every riser that reaches them; the summing node and vref pins lie
     # midway along their buses
     for net in channel:
@@ -983,12 +1036,6 @@ def draw_top():
             middle = (low + high) / 2
             pin(top, M4, net, middle - 1.0, y - half, middle + 1.0, y + half)
 
-    # xs carries the sampling current of all four paths: met5 doubles its bus
-    y, half = bus_y_of["xs"], BUS["xs"] / 2
-    low = min(x1 for x1, _ in risers["xs"])
-    high = max(x2 for _, x2 in risers["xs"])
-    box(top, M5, low, y - half, high, y + half)
-    via_array(top, via4, low, y - half, high, y + half, 3.0, 1.0)
     right = bank_pitch * len(banks) - 4.0
 
     # supplies: the row's rails at its left end, vss up to the bus

@@ -45,8 +45,8 @@ xbqb cs1 cs3 lo2 lo0 lo3 lo1 vg_in vg_ip pq0 pq1 pq2 pq3 pq4 pqh nq0 nq1 nq2 nq3
 .subckt csampler xs lo cs rst vref vss
 * 60 um puts about 10 ohm in series with Rx
 xsw xs lo cs vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=24 ad=8.7 as=8.7 pd=77 ps=77
-* Cs 6.5 pF: Rx Cs of about 1.4 windows keeps the exponentially weighted sample near the window centre,
-* as the receive path's average is
+* Cs 6.3 pF, 6.7 pF with the drawn cs wiring: Rx Cs of about 1.4 windows keeps the exponentially
+* weighted sample near the window centre, as the receive path's average is
 xcs cs vss sky130_fd_pr__cap_mim_m3_1 w=56 l=56
 * reset in one phase: 50 um and 6.5 pF give about 80 ps
 xrs cs rst vref vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.15 nf=20 ad=7.25 as=7.25 pd=64.5 ps=64.5

@@ -1,6 +1,6 @@
 # sicrx build and test targets
 
-.PHONY: all fsm fsm-bench test closed-loop signoff layout crossed-corners clean
+.PHONY: all fsm fsm-bench test closed-loop signoff layout crossed-corners codemap-rc clean
 
 all: fsm
 
@@ -64,6 +64,30 @@ $(CROSSED_RUNS): crossed/%:
 		exit 1; \
 	fi; \
 	echo "crossed: $(crossed_bench) at $(crossed_corner) done"
+
+# Code map on the channel's wire resistance, outside CI
+CHANNEL_NETS = lo0,lo1,lo2,lo3,xs,cs0,cs1,cs2,cs3,vg_ip,vg_in,vg_qp,vg_qn,vref
+codemap_netlist_c = build/layout/canceller_sim.spice
+codemap_netlist_rc = build/layout/canceller_rc.spice
+
+# Both runs go side by side with one ngspice run each, so that their CPU times compare. The leading -
+# lets the comparison report a run that gave no figures, and it fails then.
+codemap-rc: layout
+	signoff extract layout/extract_rc.toml canceller --to build/extracted_rc --out build/signoff/extract_rc
+	python3 layout/reduce.py build/extracted_rc/canceller.spice $(codemap_netlist_rc) --keep $(CHANNEL_NETS)
+	-$(MAKE) -k -j 2 --no-print-directory codemap-rc/c codemap-rc/rc
+	python3 layout/compare_codemap.py build/codemap_c build/codemap_rc
+
+.PHONY: codemap-rc/c codemap-rc/rc
+
+codemap-rc/c codemap-rc/rc: codemap-rc/%:
+	@echo "codemap-rc: $* run started"
+	@SICRX_JOBS=1 signoff sim signoff/sicrx.toml codemap --corner tt -j 1 \
+		-D canceller_netlist=$(codemap_netlist_$*) --out build/codemap_$* > build/codemap_$*.log 2>&1; \
+	status=$$?; \
+	mkdir -p build/codemap_$* && mv build/codemap_$*.log build/codemap_$*/sim.log; \
+	echo "codemap-rc: $* run ended with exit $$status, log in build/codemap_$*/sim.log"; \
+	exit $$status
 
 clean:
 	rm -rf build

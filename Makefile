@@ -67,6 +67,8 @@ $(CROSSED_RUNS): crossed/%:
 
 # Code map on the channel's wire resistance, outside CI
 CHANNEL_NETS = lo0,lo1,lo2,lo3,xs,cs0,cs1,cs2,cs3,vg_ip,vg_in,vg_qp,vg_qn,vref
+codemap_config_c = signoff/sicrx.toml
+codemap_config_rc = corners/rc.toml
 codemap_netlist_c = build/layout/canceller_sim.spice
 codemap_netlist_rc = build/layout/canceller_rc.spice
 
@@ -82,7 +84,7 @@ codemap-rc: layout
 
 codemap-rc/c codemap-rc/rc: codemap-rc/%:
 	@echo "codemap-rc: $* run started"
-	@SICRX_JOBS=1 signoff sim signoff/sicrx.toml codemap --corner tt -j 1 \
+	@SICRX_JOBS=1 signoff sim $(codemap_config_$*) codemap --corner tt -j 1 \
 		-D canceller_netlist=$(codemap_netlist_$*) --out build/codemap_$* > build/codemap_$*.log 2>&1; \
 	status=$$?; \
 	mkdir -p build/codemap_$* && mv build/codemap_$*.log build/codemap_$*/sim.log; \

@@ -26,6 +26,7 @@ TOLERANCES = {
     "full_scale_q_afr": 0.01,
 }
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
+RUN_DONE = re.compile(r"^codemap: \w+ done, (\S+) CPU-s")
 
 
 def read(folder):
@@ -36,6 +37,7 @@ def read(folder):
     with open(logs[0]) as handle:
         lines = handle.read().splitlines()
     figures = {}
+    seconds = []
     for line in lines:
         match = FIGURE.match(line.strip())
         if match:
@@ -43,6 +45,12 @@ def read(folder):
                 figures[match[1]] = float(match[2])
             except ValueError:
                 pass
+        done = RUN_DONE.match(line.strip())
+        if done:
+            seconds.append(float(done[1]))
+    # a refused run prints no figures, but its runs' CPU times still count
+    if "cpu_minutes" not in figures and seconds:
+        figures["cpu_minutes"] = sum(seconds) / 60
     return figures, lines[-1].strip() if lines else f"{logs[0]} is empty"
 
 
@@ -86,7 +94,7 @@ def main(plain_folder, wired_folder):
     for row in [header, *rows]:
         print("  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip())
     for name, figures, last in (("C-only", plain, plain_last), ("RC", wired, wired_last)):
-        if not figures:
+        if any(figure not in figures for figure in TOLERANCES):
             print(f"{name} run gave no figures: {last}")
 
     if failures:

@@ -9,10 +9,10 @@ spec.loader.exec_module(compare_codemap)
 PLAIN = {"rotation_i_deg": 1.9, "rotation_q_deg": -1.2, "full_scale_i_afr": 1.01, "full_scale_q_afr": 1.0}
 
 
-def write_run(folder, figures, last="codemap: sweep_q done"):
+def write_run(folder, figures, last="codemap: sweep_q done, 60 CPU-s, 61 s"):
     log = folder / "spec" / "codemap" / "tt" / "command.log"
     log.parent.mkdir(parents=True)
-    log.write_text("codemap: corner tt, 1.8 V, 27.0 C\n"
+    log.write_text("codemap: corner tt, 1.8 V, 27.0 C\ncodemap: sweep_i done, 120 CPU-s, 122 s\n"
                    + "".join(f"{name} = {value:.6g}\n" for name, value in figures.items()) + last + "\n")
     return str(folder)
 
@@ -40,4 +40,5 @@ def test_a_run_without_figures_fails(tmp_path, capsys):
     wired_folder = write_run(tmp_path / "rc", {}, last="codemap: sweep_i: the output conductance per unit came out")
     assert compare_codemap.main(plain_folder, wired_folder) == 1
     assert "RC run gave no figures: codemap: sweep_i" in capsys.readouterr().out
+    assert compare_codemap.read(wired_folder)[0] == {"cpu_minutes": 2.0}
     assert compare_codemap.main(plain_folder, str(tmp_path / "missing")) == 1

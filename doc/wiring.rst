@@ -1,0 +1,178 @@
+Wiring of the drawn canceller
+=============================
+
+Code map with the channel's resistance
+--------------------------------------
+
+Every testbench simulates the drawn canceller through Magic's capacitance extraction, which puts
+each net on one node, so no testbench sees the resistance of a wire. ``make codemap-rc`` shows what
+the channel's wire resistance does to the code map. It runs ``codemap`` at tt twice, once on the
+capacitance-only netlist that the sign-off simulates and once on an RC netlist of the same drawing,
+and prints the figures of both runs side by side.
+
+The RC netlist is made in three steps:
+
+#. ``signoff extract layout/extract_rc.toml canceller`` extracts the drawing with
+   ``parasitics = "rc"`` into ``build/extracted_rc/canceller.spice``. Magic names every node of a
+   net ``NET__SUFFIX``.
+#. ``layout/reduce.py --keep`` keeps the resistors of the channel nets (lo0 to lo3, xs, cs0 to
+   cs3, vg_ip, vg_in, vg_qp, vg_qn and vref) and merges every other net to one node. Parallel
+   resistors, resistors in series through a node that touches nothing else and dangling resistors
+   are then combined or dropped, which leaves the network as it was.
+#. The fingers are merged and the small couplings grounded as for the capacitance-only netlist
+   (``build/layout/canceller_rc.spice``). A coupling is judged by the total between its two nets,
+   so a coupling that Magic spreads over many nodes stays a coupling.
+
+Fingers are merged only where their gate, bulk and diffusion nodes are the same. A switch whose
+fingers take their gates from different points of an LO track therefore stays split into several
+devices, each driven through its own share of the track.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - Devices
+     - LVT switches
+     - Resistors
+     - Nodes
+     - Capacitors
+   * - Extraction with ``parasitics = "rc"``
+     - 1,217
+     -
+     - 24,737
+     - 5,749
+     - 9,748
+   * - ``build/layout/canceller_sim.spice`` (capacitance only)
+     - 505
+     - 248
+     - 0
+     - 163
+     - 681
+   * - ``build/layout/canceller_rc.spice`` (channel's resistance)
+     - 745
+     - 488
+     - 2,104
+     - 1,104
+     - 2,044
+
+On the drawing of commit 9cd258f no resistor of the channel could be combined or dropped, because
+every node of the kept networks touches a device, a capacitor or three or more resistors. Of the
+1,104 nodes, 955 belong to the channel nets.
+
+Running it
+~~~~~~~~~~
+
+Run it from the project's root:
+
+.. code-block:: sh
+
+   make codemap-rc
+
+The target redraws and extracts the canceller (``make layout``), makes the RC netlist, and then
+starts both runs together, with one ngspice run each (``SICRX_JOBS=1``), so that their CPU times
+are taken side by side:
+
+.. code-block:: sh
+
+   signoff sim signoff/sicrx.toml codemap --corner tt -j 1 \
+       -D canceller_netlist=build/layout/canceller_sim.spice --out build/codemap_c
+   signoff sim corners/rc.toml codemap --corner tt -j 1 \
+       -D canceller_netlist=build/layout/canceller_rc.spice --out build/codemap_rc
+
+``signoff/sicrx.toml`` names the simulated netlist through its ``[vars]`` entry
+``canceller_netlist``, which defaults to the capacitance-only netlist. A configuration that
+includes it cannot set that entry again, so the RC netlist is chosen with ``-D``.
+``corners/rc.toml`` includes the sign-off's configuration and triples every time-out
+(``patience = 3``), because the RC run takes longer than codemap's 60 minutes.
+
+``layout/compare_codemap.py`` then prints the figures of both runs. The target fails unless both
+runs gave figures and the rotation and full scale of each axis agree within 0.3 degree and 0.01
+A_FR. Each run's output is kept in ``build/codemap_c/sim.log`` and ``build/codemap_rc/sim.log``.
+
+Results
+~~~~~~~
+
+Both runs below simulate the drawing of commit 9cd258f, which ``layout/canceller.py`` still draws
+at e5ea4d0, through ``build/layout/canceller_sim.spice`` (capacitance only) and
+``build/layout/canceller_rc.spice`` (channel's resistance) as described above. They were started
+with ``signoff sim`` as the target starts them, except that the RC run had two ngspice runs at a
+time (``SICRX_JOBS=2``).
+
+The RC run was refused by the bench. Its sweeps fit an output conductance of 14.7 uS (I) and 9.9 uS
+(Q) per unit, outside half to twice the 30.2 uS of f_LO Cu, because a bank's dump does not finish
+through the summing nodes' tracks. The RC column therefore gives the figures of the same run data
+measured by a copy of the bench outside the repository with that check disabled. They are recorded
+as a measure of the damage and are not results of the testbench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Capacitance only
+     - With the channel's resistance
+   * - Rotation, I axis (deg)
+     - 1.89
+     - -4.57
+   * - Rotation, Q axis (deg)
+     - 1.20
+     - -3.73
+   * - Full scale, I axis (A_FR)
+     - 1.002
+     - 0.547
+   * - Full scale, Q axis (A_FR)
+     - 1.009
+     - 0.455
+   * - Largest step (%)
+     - 3.60
+     - 3.91
+   * - Smallest step (%)
+     - 3.04
+     - 0.99
+   * - Compression at full code (%)
+     - 1.4
+     - 33.8
+   * - Output conductance at full code (mS)
+     - 1.06
+     - 0.55
+   * - Bench verdict
+     - figures given
+     - refused (output conductance per unit)
+
+The RC netlist misses the agreement that the target asks for (0.3 degree and 0.01 A_FR) by a wide
+margin. The full scale falls by about half, and the compression at full code rises from 1.4% to
+34%, which fits a dump that is cut short by the summing nodes' resistance.
+
+CPU time
+~~~~~~~~
+
+The RC run costs about 4.5 times the CPU time of the capacitance-only run. The times below are each
+ngspice run's own CPU time on one machine, with six to ten other simulations running beside them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Capacitance only (CPU-s)
+     - With the channel's resistance (CPU-s)
+   * - sweep_i (396 ns)
+     - 522
+     - 2,283
+   * - sweep_q (396 ns)
+     - 487
+     - 2,288
+   * - held (202 ns)
+     - 290
+     - 1,323
+   * - Total
+     - 1,299 (21.7 minutes)
+     - 5,894 (98.2 minutes)
+
+Most of the extra time is in the canceller itself. The split fingers double its LVT switch instances
+(488 against 248), and the resistor mesh makes the matrix harder to factor. A 20 ns run of the
+canceller alone with ideal LO phases took the same number of time points with either netlist (2,339
+against 2,547) but 54 s against 20 s of CPU: the device load took 31 s against 13 s and the matrix
+factorization 11.5 s against 1.6 s. The RC netlist is therefore not a cheap stand-in for the
+capacitance-only one. A bench that moved to it would take about four to five times as long.
+
+With one ngspice run at a time the RC run of ``make codemap-rc`` takes about 100 minutes, and the
+target about as long.

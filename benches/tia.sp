@@ -81,6 +81,46 @@ echo "vref = $&vrefc_t"
 echo "vref_open = $&vref_t"
 echo "power_mw = $&power"
 
+* Headroom of the common-mode amplifiers and the vref error amplifier
+* The device parameters hold the transient's last point. Each value is preset to -1, because a
+* device that is missing leaves the old value after an error.
+set headroom_mv = 1e9
+set headroom_device = none
+set pfets = ( xtiai.xpctail xtiai.xpcs xtiai.xpcr xtiaq.xcore.xpctail xtiaq.xcore.xpcs xtiaq.xcore.xpcr xref.xptails xref.xptailt xref.xpsense xref.xptarget xref.xpdmir xref.xpdc xref.xpmup xref.xpuc xrefc.xcore.xptails xrefc.xcore.xptailt xrefc.xcore.xpsense xrefc.xcore.xptarget xrefc.xcore.xpdmir xrefc.xcore.xpdc xrefc.xcore.xpmup xrefc.xcore.xpuc )
+set nfets = ( xtiai.xncd1 xtiai.xncd2 xtiaq.xcore.xncd1 xtiaq.xcore.xncd2 xref.xndsense xref.xndtarget xref.xnmsense xref.xnsc xref.xnmdown xref.xndc xrefc.xcore.xndsense xrefc.xcore.xndtarget xrefc.xcore.xnmsense xrefc.xcore.xnsc xrefc.xcore.xnmdown xrefc.xcore.xndc )
+foreach device $pfets
+    let vds = -1
+    let vdsat = -1
+    let vds = abs(@m.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds])
+    let vdsat = abs(@m.{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    if vds <= 0 or vdsat <= 0
+      echo "error: no operating point for $device"
+      quit 1
+    end
+    let margin = 1000*(vds - vdsat)
+    if margin < $headroom_mv
+      set headroom_mv = $&margin
+      set headroom_device = $device
+    end
+end
+foreach device $nfets
+    let vds = -1
+    let vdsat = -1
+    let vds = abs(@m.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds])
+    let vdsat = abs(@m.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+    if vds <= 0 or vdsat <= 0
+      echo "error: no operating point for $device"
+      quit 1
+    end
+    let margin = 1000*(vds - vdsat)
+    if margin < $headroom_mv
+      set headroom_mv = $&margin
+      set headroom_device = $device
+    end
+end
+echo "headroom set by $headroom_device"
+echo "headroom_mv = $headroom_mv"
+
 * Loops and pole with the canceller at full code, then with none
 set pole_min = 1e9
 set pm_diff = 1e9

@@ -14,8 +14,8 @@ xpin1 d1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=50 l=1 ad=14.5 as=14.5 pd=1
 xpin2 d2 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 m=10 mult=10 $ matches xpin1
 xnld1 d1 ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=11 mult=11 $ fixed 220 uA of the load, long to keep its noise low
 xnld2 d2 ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=11 mult=11 $ matches xnld1
-xncm1 d1 cmctl vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=6 mult=6 $ 120 uA under common-mode control, range covers the tail spread
-xncm2 d2 cmctl vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=6 mult=6 $ matches xncm1
+xncm1 d1 cmctl vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=6 mult=6 $ 120 uA under common-mode control, range covers the tail spread; wide to hold cmctl low
+xncm2 d2 cmctl vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=6 mult=6 $ matches xncm1
 
 * Output stage
 xpsrc1 outn pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=25 mult=25 $ about 550 uA, covers Rf current at full swing
@@ -48,8 +48,8 @@ xpcr dc2 cmref ctail ctail sky130_fd_pr__pfet_01v8_lvt w=30 l=1 ad=8.7 as=8.7 pd
 xrcm1 vdd cmref vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=59.2 $ 60 kohm, 22 uA with xrcm2
 xrcm2 cmref vss vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=19.1 $ 20 kohm, 0.45 V at 1.8 V as vref was
 xccm cmref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, keeps supply noise out of the CM reference
-xncd1 cmctl cmctl vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1 $ unit diode, low threshold keeps xpcs saturated when the outputs start low
-xncd2 dc2 dc2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1 $ balances xncd1
+xncd1 cmctl cmctl vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=1 $ unit diode, low threshold and low overdrive keep xpcs 0.1 V above saturation at ff_hot
+xncd2 dc2 dc2 vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=1 $ balances xncd1
 
 * Feedback
 xrfp fbp inp vss sky130_fd_pr__res_high_po_1p41 w=1.41 l=21.7 $ 5.5 kohm, sets the transimpedance

@@ -11,13 +11,12 @@ xpbi bias_i pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 p
 xpbq bias_q pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=1 $ 20 uA to the Q TIA
 
 * Target voltage
-* The target is a quarter of the supply from four equal poly units. A share of the bias current times
-* a resistor would add the resistor corner, which the supply corner cannot cancel at every crossing.
-xrtop1 vdd top1 vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=20 $ 23.4 kohm unit, equal units keep the ratio at every corner
-xrtop2 top1 top2 vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=20 $ same unit
-xrtop3 top2 target vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=20 $ same unit
-xrbot target vss vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=20 $ same unit, vdd/4 at the target
-xctarget target vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1.0 pF, 18 ns with the divider so that the target is up before vref
+* Half of vref follows vdd and half follows the bias current times a resistor, so the
+* low-supply corner (high resistors) and the high-supply corner (low resistors) cancel.
+xpref target pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=1 $ 20 uA into the divider
+xrtop vdd target vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=80 $ 90 kohm, vdd/8 at the target
+xrbot target vss vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=11 $ 13.4 kohm, about 11.7 kohm with xrtop for the current's half
+xctarget target vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1.0 pF, 12 ns with the divider so that the target is up before vref
 
 * Error amplifier, a degenerated PMOS pair with cascoded mirrors on both sides
 * Every mirror output sits at the drain voltage of its input, so that the pull-up and pull-down

@@ -148,7 +148,8 @@ in its own folder, for example:
 
 The target simulates the circuit as the sign-off does, with the canceller's reduced extraction
 (run ``make layout`` first). The runs recorded under Results were made with ``--schematic``, before
-the canceller was drawn, except the ``lo_gen`` runs of the last section.
+the canceller was drawn, except the ``lo_gen`` runs of the last section and the later ``tia`` and
+``startup`` runs.
 
 Everything that the run printed (its figures and the verdict of each row) is kept in
 ``build/crossed/BENCH_CORNER/sim.log``. The target goes on after a failed run and fails at the end
@@ -167,13 +168,20 @@ On this machine the 49 runs took 70 minutes with four at a time and about 280 CP
 Results
 -------
 
-Every figure below comes from the schematics (``--schematic``), from one run of
+The ``tia`` and ``startup`` figures come from a later run on commit 1cbcdc6, which cascodes the
+mirrors of the ``vref_gen`` error amplifier and widens the ``tia`` common-mode diodes (circuit D
+below). It was made with ``make crossed-corners CROSSED_BENCHES="tia startup"``. ``tia`` simulates
+the ``vref_gen`` and ``tia`` schematics, and ``startup`` simulates the whole circuit with the
+canceller's reduced extraction and the other blocks as schematics.
+
+Every other figure comes from the schematics (``--schematic``), from one run of
 ``make crossed-corners`` and, for ``cancel`` at tt_phigh and tt_plow, from a repeat of those two
 runs. The figures are those in the runs' ``sim.log`` files, as printed. Since e86c9da the sign-off
-simulates the canceller's reduced extraction, but every run here uses the schematics.
+simulates the canceller's reduced extraction, but every run of that first set uses the schematics.
 
 The runs were started on commit 22f946d. The canceller's layout work went on in the same working
-tree and was committed as e86c9da while they ran, so each run saw one of three circuits:
+tree and was committed as e86c9da while they ran, so each run saw one of three circuits. D is
+the circuit of the later run:
 
 .. list-table::
    :header-rows: 1
@@ -188,9 +196,11 @@ tree and was committed as e86c9da while they ran, so each run saw one of three c
    * - C
      - commit e86c9da: B, with the canceller's unit capacitor drawn 5.5 um square (from 6.0) and
        its half element 3.55 um (from 4.2), and 180 fF added on lo_tx in ``lo_gen``
+   * - D
+     - commit 1cbcdc6, with the canceller's reduced extraction in ``startup``
 
 The testbenches, their scripts and the ``vref_gen``, ``tia``, ``rx_mixer`` and ``comparator``
-schematics are the same in all three.
+schematics are the same in A, B and C.
 
 .. list-table::
    :header-rows: 1
@@ -220,13 +230,21 @@ schematics are the same in all three.
      - C
      - C
    * - ``startup``
-     - B
-     - B
-     - B
-     - B
-     - B
-     - B
-     - B
+     - D
+     - D
+     - D
+     - D
+     - D
+     - D
+     - D
+   * - ``tia``
+     - D
+     - D
+     - D
+     - D
+     - D
+     - D
+     - D
    * - ``noise``
      - A
      - A
@@ -244,7 +262,7 @@ schematics are the same in all three.
      - C
      - C
 
-``noise`` does not read ``spice/sicrx.spice``, so B is the same as A there, and the ``tia`` and
+``noise`` does not read ``spice/sicrx.spice``, so B is the same as A there, and the
 ``comparator`` runs are the same on every circuit. The first ``cancel`` runs at tt_phigh and
 tt_plow fitted the canceller on A and ran the calibrated code on B, because the command reads
 ``spice/sicrx.spice`` again at the start of each ngspice run. They gave 25.6 and 22.4 dB, and were
@@ -254,7 +272,8 @@ Failures
 --------
 
 Ten of the 49 runs failed. Nine of them fail at the three crossings that move vref out of its
-window, and the tenth is the ``tia`` run at ss_cold_plow.
+window, and the tenth is the ``tia`` run at ss_cold_plow. The later ``tia`` and ``startup`` runs on
+D failed at the same four places.
 
 .. list-table::
    :header-rows: 1
@@ -290,15 +309,15 @@ window, and the tenth is the ``tia`` run at ss_cold_plow.
    * - ``startup``
      - ss_cold_plow
      - row startup missed, ``started = 0``
-     - ``startup: vref is not inside 0.4 to 0.5 V for the last 150 ns (ends at 0.371 V)``
+     - ``startup: vref is not inside 0.4 to 0.5 V for the last 150 ns (ends at 0.380 V)``
    * - ``startup``
      - ss_hot_1v98
      - row startup missed, ``started = 0``
-     - ``startup: vref is not inside 0.4 to 0.5 V for the last 150 ns (ends at 0.508 V)``
+     - ``startup: vref is not inside 0.4 to 0.5 V for the last 150 ns (ends at 0.509 V)``
    * - ``startup``
      - ff_cold_phigh
      - row startup missed, ``started = 0``
-     - ``startup: vref is not inside 0.4 to 0.5 V for the last 150 ns (ends at 0.512 V)``
+     - ``startup: vref is not inside 0.4 to 0.5 V for the last 150 ns (ends at 0.514 V)``
    * - ``tia``
      - ss_cold_plow
      - no value (tia_pole, tia_pm_diff, tia_pm_cm)
@@ -331,40 +350,59 @@ the high supply with the high ones, the two terms add:
    * - Corner
      - Supply (V)
      - Resistors
-     - vref (V)
+     - vref on A (V)
+     - vref on D (V)
    * - ss_cold_plow
      - 1.62
      - low
      - 0.371
+     - 0.381
    * - ff_hot_1v62
      - 1.62
      - low
      - 0.403
+     - 0.408
    * - tt_plow
      - 1.8
      - low
      - 0.416
+     - 0.419
    * - ss_hot_1v62
      - 1.62
      - high
      - 0.440
+     - 0.452
    * - tt_phigh
      - 1.8
      - high
      - 0.475
+     - 0.480
    * - ss_hot_1v98
      - 1.98
      - high
      - 0.504
+     - 0.506
    * - ff_cold_phigh
      - 1.98
      - high
      - 0.511
+     - 0.512
 
 The levels are ``vref`` of the ``tia`` testbench, the mean over a transient of its closed reference
-generator without the LO. At ss_cold_plow, where that run printed no figures, the same measurement
-(``vrefc_t``) is taken from its ``run.log``. ``rf`` at time zero agrees within 1 mV, and
-``startup``, with the LO running, within 8 mV. Note that ff_hot_1v62 sits 3 mV inside the window.
+generator without the LO. At ss_cold_plow, where neither run printed figures, the same measurement
+(``vrefc_t``) is taken from its ``run.log``. On A, ``rf`` at time zero agrees within 1 mV, and
+``startup``, with the LO running, within 8 mV. On D, ``startup`` agrees within 6 mV.
+
+On A the error amplifier's mirrors set vref from 12.5 mV below its target (ss_cold) to 8.4 mV
+above it (ff_hot). On D the cascoded mirrors hold vref within 1.4 mV of the target at all ten
+corners (operating points of the closed copy with the testbench's loads), so the levels of D are
+the target's own, and the three crossings stay outside the window. A target of exactly a quarter of
+the supply from four equal resistors was tried on e437058. It has no resistor term, and the tia
+testbench put vref between 0.4046 and 0.4963 V at the three locked corners. That leaves 1.1% of
+the level for every other error, and ``startup`` at ff_hot then missed its row. After the ramp vref
+rose 18 mV above its target while the follower's load current decayed, and it was still at 0.503 V
+inside the last 150 ns. The mismatch spread of vref is 11.2 mV (sigma of 30 samples at ss_cold in
+``tia_offset`` on D), far beyond that 1.1%.
 
 Operating points in a latched state
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -384,6 +422,10 @@ every AC analysis is linearised about the DC operating point, so the loop gains 
 were at most 2e-5 in the differential loop, 1.3e-4 in the common-mode loop and 4e-10 in the vref
 loop. The crossover measure found nothing and the run printed no figure. The ``tia`` testbench has
 no nodeset on vref.
+
+On D the same run held the open-loop copy at 0.777 V and the Q outputs' common mode at 1.575 V as
+means over the transient's last microsecond, with the closed copy at 0.381 V, and it printed no
+figure either.
 
 Figures
 -------
@@ -543,7 +585,7 @@ cancel
 startup
 ~~~~~~~
 
-At the three corners that missed the row, ``startup`` prints no ``vref_window_ns``,
+Run on D. At the three corners that missed the row, ``startup`` prints no ``vref_window_ns``,
 ``vref_settled_ns`` or ``vref_final_v``, because vref never stayed inside its window.
 
 .. list-table::
@@ -560,118 +602,118 @@ At the three corners that missed the row, ``startup`` prints no ``vref_window_ns
      - tt_plow
    * - ``cm_i_window_ns``
      -
-     - 141.92
-     - 134.07
-     - 129.74
-     - 119.24
-     - 121.05
-     - 127.28
-     - 127.61
+     - 140.55
+     - 134.59
+     - 129.88
+     - 120.02
+     - 120.63
+     - 127.59
+     - 128.74
    * - ``cm_i_settled_ns``
      -
-     - 153.23
-     - 209.1
-     - 178.62
-     - 215.94
-     - 166.21
-     - 141.53
-     - 143.15
+     - 152.33
+     - 151.46
+     - 142.84
+     - 142.25
+     - 122.38
+     - 140.87
+     - 144.84
    * - ``cm_i_final_v``
      -
-     - 0.76301
-     - 0.7426
-     - 0.88736
-     - 0.66831
-     - 0.89181
-     - 0.81714
-     - 0.81326
+     - 0.76694
+     - 0.75009
+     - 0.89441
+     - 0.71899
+     - 0.89586
+     - 0.82301
+     - 0.81878
    * - ``cm_q_window_ns``
      -
-     - 141.86
-     - 134.11
-     - 129.74
-     - 119.2
-     - 121.05
-     - 127.32
-     - 127.64
+     - 140.55
+     - 134.64
+     - 129.9
+     - 120.11
+     - 120.57
+     - 127.7
+     - 128.76
    * - ``cm_q_settled_ns``
      -
-     - 153.2
-     - 209.64
-     - 180.52
-     - 215.56
-     - 164.26
-     - 141.28
-     - 143.48
+     - 152.33
+     - 151.77
+     - 143.31
+     - 142.5
+     - 122.33
+     - 141.34
+     - 145.13
    * - ``cm_q_final_v``
      -
-     - 0.76299
-     - 0.74267
-     - 0.88754
-     - 0.66699
-     - 0.89085
-     - 0.81763
-     - 0.81397
+     - 0.7668
+     - 0.74986
+     - 0.89393
+     - 0.71903
+     - 0.89563
+     - 0.82332
+     - 0.81848
    * - ``bias_i_window_ns``
      -
-     - 24.625
-     - 25.275
-     - 23.375
+     - 24.975
+     - 25.561
      - 23.625
-     - 21.125
-     - 23.025
-     - 23.025
+     - 23.775
+     - 21.375
+     - 23.275
+     - 23.325
    * - ``bias_i_settled_ns``
      -
-     - 137.58
-     - 131.46
-     - 126.07
-     - 115.74
-     - 115.47
-     - 123.18
-     - 124.1
+     - 136.45
+     - 130.71
+     - 125.61
+     - 115.38
+     - 114.82
+     - 122.4
+     - 123.69
    * - ``bias_i_final_v``
      -
-     - 0.86604
-     - 0.85324
-     - 0.85874
-     - 0.81837
-     - 0.83728
-     - 0.84511
-     - 0.84487
+     - 0.86603
+     - 0.85327
+     - 0.85877
+     - 0.81851
+     - 0.83715
+     - 0.84538
+     - 0.84503
    * - ``bias_q_window_ns``
      -
-     - 24.625
-     - 25.275
-     - 23.375
+     - 24.975
+     - 25.561
      - 23.625
-     - 21.125
-     - 23.025
-     - 23.025
+     - 23.775
+     - 21.375
+     - 23.275
+     - 23.325
    * - ``bias_q_settled_ns``
      -
-     - 137.55
-     - 131.65
-     - 125.99
-     - 115.37
-     - 115.49
-     - 123.18
-     - 123.91
+     - 136.51
+     - 130.74
+     - 125.7
+     - 115.63
+     - 114.74
+     - 122.51
+     - 123.75
    * - ``bias_q_final_v``
      -
-     - 0.86604
-     - 0.85328
-     - 0.85862
-     - 0.81842
-     - 0.83707
-     - 0.84517
-     - 0.84509
+     - 0.86596
+     - 0.85329
+     - 0.85869
+     - 0.81847
+     - 0.83718
+     - 0.84527
+     - 0.84479
    * - ``pbias_ref_window_ns``
      -
-     - 16.364
-     - 14.264
-     - 15.514
-     - 12.364
+     - 16.314
+     - 14.164
+     - 15.464
+     - 12.314
      - 15.564
      - 15.114
      - 15.114
@@ -686,67 +728,67 @@ At the three corners that missed the row, ``startup`` prints no ``vref_window_ns
      - 19.914
    * - ``pbias_ref_final_v``
      -
-     - 0.81378
+     - 0.81373
      - 0.65312
-     - 0.65462
-     - 0.49943
-     - 0.66177
-     - 0.66535
-     - 0.66526
+     - 0.6547
+     - 0.49949
+     - 0.66181
+     - 0.66544
+     - 0.6653
    * - ``pbias_tia_i_window_ns``
      -
-     - 79.344
-     - 80.266
-     - 76.032
-     - 77.47
-     - 71.422
-     - 75.343
-     - 75.193
+     - 79.78
+     - 80.657
+     - 76.559
+     - 77.993
+     - 71.61
+     - 75.703
+     - 75.641
    * - ``pbias_tia_i_settled_ns``
      -
-     - 130.35
-     - 127.34
-     - 122.53
-     - 117.23
-     - 114.18
-     - 120.4
-     - 120.32
+     - 130.37
+     - 128.05
+     - 123.01
+     - 118.81
+     - 114.15
+     - 121.08
+     - 121.28
    * - ``pbias_tia_i_final_v``
      -
      - 0.81313
      - 0.6544
-     - 0.65959
-     - 0.5032
-     - 0.66701
-     - 0.66858
-     - 0.66843
+     - 0.65964
+     - 0.50331
+     - 0.66697
+     - 0.6687
+     - 0.66853
    * - ``pbias_tia_q_window_ns``
      -
-     - 79.305
-     - 80.301
-     - 76.032
-     - 77.442
-     - 71.472
-     - 75.343
-     - 75.243
+     - 79.78
+     - 80.683
+     - 76.609
+     - 78.022
+     - 71.571
+     - 75.756
+     - 75.641
    * - ``pbias_tia_q_settled_ns``
      -
-     - 130.3
-     - 127.37
-     - 122.46
-     - 117.39
-     - 114.15
-     - 120.4
-     - 120.42
+     - 130.32
+     - 128.12
+     - 123.01
+     - 118.78
+     - 114.19
+     - 121.15
+     - 121.26
    * - ``pbias_tia_q_final_v``
      -
-     - 0.81312
-     - 0.65442
-     - 0.65947
-     - 0.50332
-     - 0.667
-     - 0.66855
-     - 0.66849
+     - 0.81308
+     - 0.65445
+     - 0.65966
+     - 0.5033
+     - 0.66708
+     - 0.66858
+     - 0.66843
    * - ``started``
      - at least 1
      - 0
@@ -758,49 +800,49 @@ At the three corners that missed the row, ``startup`` prints no ``vref_window_ns
      - 1
    * - ``settled_ns``
      -
-     - 153.23
-     - 277.05
-     - 180.52
-     - 255.7
-     - 166.21
-     - 220.68
-     - 307.45
+     - 152.33
+     - 243.95
+     - 143.31
+     - 296.23
+     - 122.38
+     - 228.82
+     - 281.25
    * - ``vref_mean_mv``
      -
-     - 370.53
-     - 447.52
-     - 512.03
-     - 410.17
-     - 513.93
-     - 479.8
-     - 415.86
+     - 380.75
+     - 457.95
+     - 511.13
+     - 408.59
+     - 515.09
+     - 484.02
+     - 416.13
    * - ``vref_window_ns``
      -
      - not printed
-     - 210.85
+     - 165.19
      - not printed
-     - 253.19
+     - 143.84
      - not printed
-     - 146.3
-     - 147.1
+     - 130.03
+     - 129.38
    * - ``vref_settled_ns``
      -
      - not printed
-     - 277.05
+     - 243.95
      - not printed
-     - 255.7
+     - 296.23
      - not printed
-     - 220.68
-     - 307.45
+     - 228.82
+     - 281.25
    * - ``vref_final_v``
      -
      - not printed
-     - 0.44718
+     - 0.45757
      - not printed
-     - 0.40934
+     - 0.40812
      - not printed
-     - 0.47912
-     - 0.41529
+     - 0.48366
+     - 0.41624
 
 noise
 ~~~~~
@@ -1107,8 +1149,11 @@ lo_gen
 tia
 ~~~
 
-``fpole``, ``fc`` and ``phc`` are printed as ranges over the loads and loops that the testbench
-steps through (the canceller at full code and none).
+Run on D. ``fpole``, ``fc`` and ``phc`` are printed as ranges over the loads and loops that the
+testbench steps through (the canceller at full code and none). ``headroom_mv`` is the least margin
+of the drain-source voltage over the saturation voltage, both as magnitudes, in the common-mode
+amplifiers of both TIAs and in both copies of the vref error amplifier. The design keeps 50 mV at
+the three locked corners. At ff_hot_1v62 it is 32 mV, set by ``xpcs`` of the I TIA.
 
 .. list-table::
    :header-rows: 1
@@ -1125,75 +1170,75 @@ steps through (the canceller at full code and none).
    * - ``idd_i``
      -
      - no value
-     - -0.0019778
-     - -0.0020944
-     - -0.0020666
-     - -0.002123
-     - -0.0020427
-     - -0.0020518
+     - -0.0019768
+     - -0.0020939
+     - -0.0020636
+     - -0.0021227
+     - -0.0020422
+     - -0.0020513
    * - ``idd_r``
      -
      - no value
-     - -0.00091776
-     - -0.00091427
-     - -0.00091335
-     - -0.00091097
-     - -0.00091137
-     - -0.00079205
+     - -0.00096548
+     - -0.00095208
+     - -0.00091744
+     - -0.00094985
+     - -0.00095344
+     - -0.00083146
    * - ``vocm_t``
      -
      - no value
-     - 0.73958
-     - 0.88434
-     - 0.66353
-     - 0.88862
-     - 0.81487
-     - 0.81144
+     - 0.74739
+     - 0.89189
+     - 0.7173
+     - 0.89329
+     - 0.82053
+     - 0.81715
    * - ``vocmn_t``
      -
      - no value
-     - 0.73958
-     - 0.88434
-     - 0.66353
-     - 0.88862
-     - 0.81487
-     - 0.81144
+     - 0.74739
+     - 0.89189
+     - 0.7173
+     - 0.89329
+     - 0.82053
+     - 0.81715
    * - ``vicm_t``
      -
      - no value
-     - 0.45424
-     - 0.52255
-     - 0.41766
-     - 0.52962
-     - 0.49133
-     - 0.43914
+     - 0.46596
+     - 0.52406
+     - 0.42561
+     - 0.53071
+     - 0.49652
+     - 0.44196
    * - ``vicmn_t``
      -
      - no value
-     - 0.45424
-     - 0.52255
-     - 0.41766
-     - 0.52962
-     - 0.49133
-     - 0.43914
+     - 0.46596
+     - 0.52406
+     - 0.42561
+     - 0.53071
+     - 0.49652
+     - 0.44196
    * - ``vref_t``
      -
      - no value
-     - 0.43985
-     - 0.50434
-     - 0.40307
-     - 0.51115
-     - 0.47479
-     - 0.41646
+     - 0.45177
+     - 0.50555
+     - 0.40829
+     - 0.51206
+     - 0.47997
+     - 0.4191
    * - ``vrefc_t``
      -
      - no value
-     - 0.43989
-     - 0.50435
-     - 0.40297
-     - 0.51114
-     - 0.47479
-     - 0.41603
+     - 0.45178
+     - 0.50555
+     - 0.40828
+     - 0.51206
+     - 0.47997
+     - 0.41908
    * - ``vsupply``
      -
      - no value
@@ -1206,120 +1251,129 @@ steps through (the canceller at full code and none).
    * - ``vocm``
      -
      - no value
-     - 0.73958
-     - 0.88434
-     - 0.66353
-     - 0.88862
-     - 0.81487
-     - 0.81144
+     - 0.74738
+     - 0.89189
+     - 0.7173
+     - 0.89329
+     - 0.82054
+     - 0.81715
    * - ``vicm``
      -
      - no value
-     - 0.45424
-     - 0.52255
-     - 0.41767
-     - 0.52962
-     - 0.49133
-     - 0.43914
+     - 0.46596
+     - 0.52406
+     - 0.42561
+     - 0.53071
+     - 0.49652
+     - 0.44196
    * - ``vref``
      -
      - no value
-     - 0.43989
-     - 0.50435
-     - 0.40297
-     - 0.51114
-     - 0.47479
-     - 0.41603
+     - 0.45178
+     - 0.50555
+     - 0.40828
+     - 0.51206
+     - 0.47997
+     - 0.41908
    * - ``vref_open``
      -
      - no value
-     - 0.43985
-     - 0.50434
-     - 0.40307
-     - 0.51115
-     - 0.47479
-     - 0.41646
+     - 0.45177
+     - 0.50555
+     - 0.40829
+     - 0.51206
+     - 0.47997
+     - 0.4191
    * - ``power_mw``
      -
      - no value
-     - 4.6908
-     - 5.9571
-     - 4.8276
-     - 6.0073
-     - 5.3174
-     - 5.1189
+     - 4.7665
+     - 6.031
+     - 4.8293
+     - 6.0836
+     - 5.3921
+     - 5.189
+   * - ``headroom_mv``
+     -
+     - no value
+     - 66.619
+     - 65.123
+     - 31.846
+     - 59.108
+     - 63.799
+     - 63.389
    * - ``fpole``
      -
      - no value
-     - 1.1117e+07..1.5373e+07
-     - 1.1309e+07..1.5553e+07
-     - 1.7609e+07..2.3029e+07
-     - 1.2341e+07..1.6442e+07
-     - 1.1803e+07..1.6008e+07
-     - 1.9972e+07..2.5726e+07
+     - 1.1119e+07..1.5375e+07
+     - 1.1307e+07..1.5548e+07
+     - 1.7695e+07..2.3186e+07
+     - 1.2337e+07..1.6431e+07
+     - 1.18e+07..1.5999e+07
+     - 1.9965e+07..2.5712e+07
    * - ``fc``
      -
      - no value
-     - 2.606e+06..3.8273e+07
-     - 2.83e+06..4.5044e+07
-     - 2.5125e+06..2.3267e+07
-     - 3.5368e+06..5.9035e+07
-     - 3.1498e+06..5.0107e+07
-     - 3.5312e+06..5.7242e+07
+     - 2.9653e+06..4.3914e+07
+     - 2.9593e+06..4.6579e+07
+     - 3.5969e+06..4.2974e+07
+     - 3.4033e+06..5.7372e+07
+     - 3.1905e+06..5.0371e+07
+     - 3.7942e+06..5.6771e+07
    * - ``phc``
      -
      - no value
-     - -111.2..-93.755
-     - -110.61..-93.761
-     - -115.43..-97.63
-     - -107.72..-92.949
-     - -109.59..-93.593
-     - -116.34..-101.46
+     - -112.98..-93.786
+     - -112.46..-93.756
+     - -115.83..-98.163
+     - -109.3..-92.922
+     - -111.37..-93.575
+     - -118.99..-101.44
    * - ``transimpedance_kohm``
      -
      - no value
-     - 5.9522
-     - 5.9809
-     - 4.3302
-     - 5.7996
-     - 5.8525
-     - 4.3745
+     - 5.9519
+     - 5.9759
+     - 4.3552
+     - 5.7933
+     - 5.8474
+     - 4.3703
    * - ``pole_mhz``
      - at least 10 MHz
      - no value
-     - 11.117
-     - 11.309
-     - 17.609
-     - 12.341
-     - 11.803
-     - 19.972
+     - 11.119
+     - 11.307
+     - 17.695
+     - 12.337
+     - 11.8
+     - 19.965
    * - ``pm_diff_deg``
      - at least 55 deg
      - no value
-     - 68.799
-     - 69.393
-     - 64.574
-     - 72.276
-     - 70.409
-     - 63.658
+     - 68.764
+     - 69.368
+     - 64.175
+     - 72.271
+     - 70.399
+     - 63.645
    * - ``pm_cm_deg``
      - at least 55 deg
      - no value
-     - 77.683
-     - 75.975
-     - 76.178
-     - 79.228
-     - 77.306
-     - 69.922
+     - 67.016
+     - 67.537
+     - 65.177
+     - 70.704
+     - 68.63
+     - 61.012
    * - ``pm_vref_deg``
      -
      - no value
-     - 76.596
-     - 72.886
-     - 75.804
-     - 76.023
-     - 75.12
-     - 65.528
+     - 72.812
+     - 71.85
+     - 65.8
+     - 76.268
+     - 74.467
+     - 63.262
 
 comparator, nominal sample
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1438,7 +1492,7 @@ within 0.56 degree of lo0's window centre at every crossing, inside the 1 degree
      - 100
 
 At ss_cold_plow the same run printed ``power_mw = -3.13``, a supply power below zero; its cause was
-not looked into. The ``tia`` run at ss_cold_plow was repeated with a nodeset of 0.45 V
+not looked into. The ``tia`` run at ss_cold_plow on A was repeated with a nodeset of 0.45 V
 on both copies of vref: the operating point and the transient still held the open copy at 0.78 V
 with the I outputs at 1.57 V, so the latched state is not an artefact of the operating point alone
 and stays listed in ``signoff/pending``.

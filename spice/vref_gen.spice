@@ -25,9 +25,9 @@ xctarget target vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1.0 pF, 12 ns with th
 xptails tsense pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=1 $ 20 uA
 xptailt ttarget pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=1 $ matches xptails
 xrdeg tsense ttarget vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=13.5 $ about 15 kohm, keeps the wider pair's crossover near the old one
-xpsense dsense sense tsense tsense sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=1 $ low overdrive leaves the tail 0.26 V above saturation at ss_cold
+xpsense dsense sense tsense tsense sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=1 $ low overdrive leaves the tail 0.22 V above saturation at ss_cold
 xptarget dtarget target ttarget ttarget sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=1 $ matches xpsense
-xndsense dsense dsense vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=1 $ wide for a low gate voltage, leaves the pair 0.13 V above saturation at ff_hot
+xndsense dsense dsense vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=1 $ wide for a low gate voltage, leaves the pair 0.18 V above saturation at ff_hot
 xndtarget dtarget dtarget vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=1 $ matches xndsense
 xnmsense nsc dsense vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=1 $ same unit as xndsense
 xnsc pmir ncasc nsc vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=1 $ holds xnmsense at the diode's drain voltage

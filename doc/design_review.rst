@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design by reading the requirements and the plan and working cases by
 hand. Eleven distinct findings came back, and a second reading of the plan added two more cases
 (R1 and R2 below). A review of the first landed circuit and a third reading of the revised plan
-added rows 12 to 23. This table keeps the result. "Covered by" names the bench or test that shows the
+added rows 12 to 23, and a review of the drawn canceller with an RC extraction rows 24 to 27. This
+table keeps the result. "Covered by" names the bench or test that shows the
 fix; where that bench is not built yet, the row says so and the item stands in ``signoff/pending``.
 
 .. list-table::
@@ -191,3 +192,41 @@ fix; where that bench is not built yet, the row says so and the item stands in `
      - LO windows that hold their length over the corners; full scale inside 0.95 to 1.08 A_FR;
        code-zero vectors taken with the transmitter 10 dB low and scaled
      - ``codemap`` prints ``full_scale_afr``; ``closed_loop`` and ``cancel`` at every corner
+   * - 24
+     - Every channel track of the first drawing ran on met2 0.4 um wide along the 789 um core: 72
+       to 111 ps from the LO pins to the sampling switches, 131 to 380 ohm from the summing-node
+       pins to the banks, which the capacitance-only extraction that every bench simulates cannot
+       show; the code map on the channel's resistance lost half its full scale
+     - blocks the rotation row, the full-scale window and every cancellation row on silicon
+     - Resistance and delay budgets for each net class; the channel redrawn on met4 buses and
+       straps, the sampling switches gathered at Rx, the LO pins at the switches, gate fingers of
+       at most 4.5 um (``layout/canceller.py``)
+     - ``make wiring`` in CI (``layout/wiring.py``, every budget met, ``doc/wiring.rst``);
+       ``make codemap-rc`` at tt, recorded in ``doc/wiring.rst``
+   * - 25
+     - With the transmitter 15 degrees off lo_tx's centre, one pass ended at 11.4 dB; even with no
+       error the frame's own 3 to 5 degrees of misalignment leaves one pass near the quantisation
+       bound
+     - blocks every cancellation row for a radio that does not trim its replica's phase
+     - Two passes are the FSM's default (``PASSES = 2``), run by ``closed_loop`` and ``cancel``;
+       one pass stays a setting
+     - ``closed_loop`` at every corner; ``make closed-loop-phase15`` (recorded in
+       ``doc/ci_time.rst``); ``fsm`` keeps the one-pass misses as a printed list. The tolerated
+       replica phase error per number of passes waits for the model (``signoff/pending``)
+   * - 26
+     - The TIA's common-mode pair and vref_gen's error pair sat in triode at ff_hot, and vref left
+       its window at three crossed corners
+     - minor at the locked corners
+     - TIA common-mode diodes and copies widened; vref_gen's pair widened and its mirrors
+       cascoded, so vref follows its target within 1.4 mV. At ss_cold_plow, ss_hot_1v98 and
+       ff_cold_phigh the target itself lies outside the window (0.381, 0.506, 0.512 V), which
+       needs a reference that neither supply nor poly moves; listed as ``crossed_vref``
+     - ``tia`` prints ``headroom_mv`` at every corner (at least 50 mV); ``make crossed-corners``
+       for tia and startup (``doc/crossed_corners.rst``)
+   * - 27
+     - CI's cost left no room for the model and a smaller machine
+     - blocks landing on a 2-core machine
+     - ``.option klu`` in every transient deck and in the decks that the command benches write;
+       ``noise`` keeps the default solver
+     - ``doc/ci_time.rst`` (KLU against Sparse at tt, and each bench's CPU time in the final CI
+       run)

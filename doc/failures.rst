@@ -417,8 +417,8 @@ Channel on thin met2
    switches, 122 ohm on the Cs nets and 264 ohm on vref, none of which the capacitance-only
    extraction that the benches simulate can show. The second drawing puts each net on a met4 bus
    in the channel or a met4 strap along each bank's switch row, joined by met3 risers and via3
-   arrays, centres the samplers over the banks and places each LO pin at its sampler. The same
-   report then gives 3.8 ps, 0.04 ps, 13.8 ps, 1.4, 4.3, 8.7 and 6.4 ohm.
+   arrays, and centres the samplers over the banks. The same report on the final drawing gives
+   3.7 ps, 0.04 ps, 14.2 ps, 2.0, 4.3, 6.5 and 6.4 ohm.
 
 Gate fingers too wide
    With the wiring widened, the sampler gates still came 8.0 ps after the pin and the 16-unit dump
@@ -445,10 +445,60 @@ Tap distance
 
 Wiring capacitance
    The first wide channel raised the wiring on each LO phase from 230 to 580 fF (130 fF of it to
-   the neighbouring phases), on xs from 82 to 190 fF (23 fF of it to lo3's bus, next to it) and on
-   each Cs net from 210 to 400 fF. Phase buses 2.5 um wide and 2 um apart, no phase straps, the
-   Cs and vref buses between the phases and xs, and mirrored left samplers, so that xs spans 180
-   instead of 300 um, brought the phases to 350 fF and xs to 153 fF. Cs shrank from 56.86 to 56 um
-   so that the sampling node keeps its 6.7 pF, and lo_tx's dummy MIM grew from 180 to 300 fF. The
-   lo_gen bench then gives windows of at least 0.931 T/4 (ss_cold) and lo_tx within 0.21 (tt),
-   0.13 (ss_cold) and 0.46 degrees (ff_hot) of lo0.
+   the neighbouring phases) and on each Cs net from 210 to 400 fF. Phase buses 2.5 um wide and
+   2 um apart, no phase straps, and the Cs and vref buses between the phases and the samplers
+   brought the phases to 345 fF. Cs shrank from 56.86 to 56 um so that the sampling node keeps its
+   6.7 pF, and lo_tx's dummy MIM grew from 180 to 300 fF. The lo_gen bench then gives windows of at
+   least 0.931 T/4 (ss_cold) and lo_tx within 0.21 (tt), 0.13 (ss_cold) and 0.46 degrees (ff_hot)
+   of lo0 (``signoff sim`` on the working tree before e195c9b, whose phases carry 341 to 350 fF).
+
+Rotation from the xs node
+   The second drawing ran xs on a 6 um met4 and met5 bus across the four samplers and the port,
+   173 um long, which put 153 fF of wiring on xs against 82 fF before. Codemap at tt then read
+   3.59 degrees of rotation against 1.89 on the first drawing: the xs node's capacitance delays
+   the replica's current with Rx and carries one path's charge into the next path's Cs, and both
+   turn the canceller's vector. The four sampling switches now sit side by side in one cell under
+   a single 1.6 um strap that Rx's contact head joins at one end, with each Cs and its reset
+   switch left in its sampler cell on the Cs net, which tolerates wiring. xs carries 67 fF.
+
+Code map on the first drawing's resistance
+   A reduction of the RC extraction that keeps the channel's resistors (``layout/reduce.py
+   --keep``) made codemap at tt refuse the netlist: the canceller's output conductance per unit
+   came out at 14.7 uS (I) and 9.9 uS (Q) against the 30.2 uS of f_LO Cu, because the summing
+   nodes' met2 cut each dump short. A throwaway copy of the bench without that check read
+   full scales of 0.547 and 0.455 A_FR and 34% compression (``doc/wiring.rst``). The check stays;
+   the second drawing is the fix. The same RC run took 98 CPU-minutes against 22 for the C-only
+   netlist, over codemap's 60-minute time-out, so ``corners/rc.toml`` triples every time-out. An
+   earlier note of a BSIM check (Dsub negative) on a kit pfet at ss_cold was not seen again: the
+   decoders' fingers merge as in the C-only netlist, and the weights deck at ss_cold ran clean on
+   the RC reduction.
+
+vref error amplifier in triode
+   At ff_hot vref_gen's error pair had Vsd 0.35 V against a Vdsat of 0.42 V, because its W/L = 1
+   NMOS loads needed 0.86 V of gate. Its lvt mirrors also differed by 2.8 to 5% between their
+   drain voltages, which with a loop gain of about 25 left vref 12.5 mV low at ss_cold and 8.4 mV
+   high at ff_hot. The pair is now 20/1, the loads 16/2, and both mirrors are cascoded from their
+   own bias diodes; the loop gain is 360 to 570 and vref lies within 1.4 mV of its target at every
+   corner. The wider pair and the cascode nodes cut the loop's margin to 43 to 57 degrees; about
+   15 kohm of degeneration and 5.1 plus 1.8 pF on the drive bring it to 64 to 74 degrees.
+
+vref target at the crossed corners
+   A target of a quarter of the supply held vref 5 mV inside the 0.40 to 0.50 V window at ss_cold
+   and ff_hot, but startup at ff_hot then ended 18 mV above its target inside the last 150 ns, so
+   the mixed target (half supply share, half bias current through poly) was restored. At
+   ss_cold_plow, ss_hot_1v98 and ff_cold_phigh that target itself lies at 0.381, 0.506 and
+   0.512 V, so vref still leaves the window there, now because of the target and not the
+   amplifier. Any split between the supply and a poly resistor's current widens the spread at some
+   crossing; the window needs a reference that neither moves. The miss is listed in
+   ``signoff/pending``.
+
+TIA common-mode pair in triode
+   At ff_hot the TIA's common-mode pair xpcs had Vsd 0.169 V against a Vdsat of 0.225 V, because
+   its control line sat at the gate voltage of a W/L = 2 diode. Diodes and copies of W = 5 um
+   (the 1:6 ratio kept) lower it, and xpcs is 0.1 V into saturation at ff_hot. The common-mode
+   loop's margin drops by about 9 degrees to 63.8 to 66.5.
+
+Bench figure from ngspice device parameters
+   In the tia bench a string comparison in a control-block ``if`` silently took the wrong branch,
+   and a failed ``@device`` lookup keeps the variable's old value. Every margin is preset to -1
+   and read in a loop of its own per device type, so a missing device stops the run.

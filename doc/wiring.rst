@@ -1,6 +1,76 @@
 Wiring of the drawn canceller
 =============================
 
+The canceller's channel is drawn so that no wire resistance matters to the circuit, because every
+testbench simulates the drawing through Magic's capacitance extraction, which puts each net on one
+node. Each LO phase, summing node, Cs net and vref runs on a met4 bus in the channel above the
+banks, or on a met4 strap along each bank's switch row stacked down to its met2 track, joined by
+met3 risers and via3 arrays. The four sampling switches sit side by side under one met2 and met3
+strap that Rx's contact head joins, and each LO pin lies at its sampling switch's riser. Gate
+fingers are at most 4.5 um wide in the banks and 2.5 um in the samplers, whose gate strips are
+contacted between every pair of columns under a met2 strap.
+
+Wiring report
+-------------
+
+``make wiring`` extracts the drawing with ``parasitics = "rc"`` (``layout/extract_rc.toml``, about
+30 s) and ``layout/wiring.py`` prints the worst figure of each net class against its budget. CI runs
+it after ``make layout`` and fails on a figure over its budget, unless ``signoff/pending`` lists
+that figure as ``wiring_<figure>``.
+
+A delay is taken from the pin's half-supply crossing to each gate's, for a 50 ps ramp driven into
+the pin through 15 ohm, on the net's extracted resistors with every capacitor that touches the net
+taken to ground and each gate loaded by 1.28 fF per um of width (the gate charge of a 0.15 um LVT
+finger swept from 0 to 1.8 V, from ngspice at tt). A resistance is the effective resistance from
+the pin, or from Rx's terminal or the sampling switch on xs and the Cs nets, to a switch with its
+fingers tied together. A bank's switches on one net are tied together as one group, because they
+dump or share at once. Each switch's own contacts (its diffusion, li1 and via stack, which Magic
+lumps at about 100 ohm um and which scale with the switch as its on-resistance does) are taken off:
+they are the resistance from its terminals to the rest of the net with that rest tied together. The
+report prints the total with the contacts beside each figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Budget
+     - First drawing (9cd258f)
+     - This drawing
+   * - ``lo_sample_delay_ps``: phase pin to every gate of its sampling switch
+     - 6 ps
+     - 92.1 ps
+     - 3.7 ps
+   * - ``lo_sample_spread_ps``: the four sampling switches against each other
+     - 2 ps
+     - 31.7 ps
+     - 0.04 ps
+   * - ``lo_other_delay_ps``: phase pin to every other gate it drives
+     - 20 ps
+     - 114.5 ps
+     - 14.2 ps
+   * - ``xs_ohm``: Rx to each sampling switch
+     - 3 ohm
+     - 63.5 ohm
+     - 2.0 ohm (4.8 with contacts)
+   * - ``summing_ohm``: summing-node pin to each bank's select switches
+     - 10 ohm
+     - 264 ohm
+     - 4.3 ohm (5.4)
+   * - ``cs_ohm``: sampling switch to each bank's share switches
+     - 10 ohm
+     - 122 ohm
+     - 6.5 ohm (13.9)
+   * - ``vref_ohm``: vref pin to each reset switch and each bank's unit resets
+     - 10 ohm
+     - 264 ohm
+     - 6.4 ohm (8.2)
+
+Both columns come from ``layout/wiring.py`` at commit e195c9b: the first on an RC extraction of the
+drawing of 9cd258f, the second on ``make wiring``'s extraction of e195c9b's drawing. The wider
+channel costs capacitance. Each LO phase carries 341 to 350 fF of wiring against 228 to 233 fF,
+which lo_tx's 300 fF dummy follows, and each Cs net 370 to 399 fF against 207 to 216 fF, which a Cs
+of 56 um instead of 56.86 um makes up. xs carries 67 fF against 82 fF.
+
 Code map with the channel's resistance
 --------------------------------------
 

@@ -658,6 +658,10 @@ def draw_sampler():
 # The four sampling switches side by side under one xs strap, which Rx's contact head joins at
 # the right end: xs stays a node of a few tens of fF, because its charge and its lag with Rx
 # both turn the canceller's vector.
+XS_LEG = (0.3, 2.3)      # xs down the switch cell's left edge, from its strap to Rx's head
+XS_LEG_LOW = 2.1
+
+
 def draw_switches():
     cell = layout.create_cell("cswitch")
     tap_y = 0.6
@@ -667,7 +671,7 @@ def draw_switches():
     wf = 2.5
     xs_y = row_y + wf + 0.6 + 0.8
     RISERS["cswitch"] = {}
-    x = 1.0
+    x = XS_LEG[1] + 1.0
     starts = []
     for k in range(4):
         cs_riser = (x, x + 2.4)
@@ -693,12 +697,13 @@ def draw_switches():
     box(cell, NSDM, starts[0] - 0.3, row_y - 0.3, row_end - 0.4, row_y + wf + 0.3)
     box(cell, LVTN, starts[0] - 0.3, row_y - 0.95, row_end - 0.4, row_y + wf + 0.95)
 
-    # xs on met2 and met3 over the whole row, open to the right for Rx
+    # xs on met2 and met3 over the whole row, and down the left edge to the level of Rx's head
     half = 0.8
-    box(cell, M2, 0.5, xs_y - half, row_end + 2.0, xs_y + half)
-    box(cell, M3, 0.5, xs_y - half, row_end + 2.0, xs_y + half)
-    via_array(cell, via2, 0.5, xs_y - half, row_end + 2.0, xs_y + half, 0.5, 0.2)
-    pin(cell, M3, "xs", row_end + 1.0, xs_y - half, row_end + 2.0, xs_y + half)
+    box(cell, M2, XS_LEG[0], xs_y - half, row_end, xs_y + half)
+    box(cell, M3, XS_LEG[0], xs_y - half, row_end, xs_y + half)
+    via_array(cell, via2, XS_LEG[0], xs_y - half, row_end, xs_y + half, 0.5, 0.2)
+    box(cell, M3, XS_LEG[0], XS_LEG_LOW, XS_LEG[1], xs_y + half)
+    pin(cell, M3, "xs", XS_LEG[0], XS_LEG_LOW, XS_LEG[1], XS_LEG_LOW + 1.0)
 
     # tap strip and its vss pin
     ptap(cell, 0.6, row_end, tap_y)
@@ -726,7 +731,7 @@ def draw_port():
     box(cell, M3, *head)
     via_array(cell, via1, *head, 0.5, 0.2)
     via_array(cell, via2, *head, 0.5, 0.2)
-    pin(cell, M3, "xs", 20.0, head[1], 24.0, head[3])
+    pin(cell, M3, "xs", 2.0, head[1], 6.0, head[3])
     RISERS["port"] = {}
     via1(cell, 27.5, rb_bottom)
     via2(cell, 27.5, rb_bottom)
@@ -1018,11 +1023,11 @@ def draw_top():
         box(top, M3, x1, bus_y - 0.3, x2, upper_row + py)
         via3(top, (x1 + x2) / 2, bus_y)
 
-    # xs: Rx's contact head to the switches' strap, on met3 along the port's edge
-    head_x1, head_y1 = span("port", port_x, 20.0, 24.0)[0], upper_row + port_pins["xs"][1] - 0.85
-    strap_y = upper_row + switch_pins["xs"][1]
-    box(top, M3, head_x1, head_y1, switches_x, strap_y + 0.8)
-    box(top, M3, switches_x - 0.1, strap_y - 0.8, switches_x + 2.0, strap_y + 0.8)
+    # xs: Rx's contact head to the switch cell's left edge at the head's own level, clear of
+    # Rx's body and its tx head, which it would otherwise couple across
+    head_x1 = span("port", port_x, 2.0, 6.0)[0]
+    head_y = upper_row + port_pins["xs"][1]
+    box(top, M3, head_x1, head_y - 0.85, switches_x + XS_LEG[1], head_y + 0.85)
     # buses, joined to every riser that reaches them; the summing node and vref pins lie
     # midway along their buses
     for net in channel:

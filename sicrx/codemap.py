@@ -109,11 +109,18 @@ def code_vectors(means, matrix):
         zero = segment_value(means, f"{axis}+0", "current")
         offsets[axis] = to_output(segment_value(means, f"off_{axis}{FULL}", "current") - segment_value(means, "off0", "current"),
                                   matrix)
-        # the replica-off difference is taken as linear in the signed code
-        vectors[axis] = {code: to_output(segment_value(means, f"{axis}{code:+d}", "current") - zero, matrix)
+        # The replica-off difference is taken as linear in the signed code. The check code comes
+        # from its held window: its short window follows the sweep's largest jump (16 to 30), whose
+        # settling tail would bias the 30 to 31 carry, and the check reports that bias.
+        vectors[axis] = {code: to_output(segment_value(means, segment_name(axis, code), "current") - zero, matrix)
                          - offsets[axis] * code / FULL for code in CODES if code != 0}
         vectors[axis][0] = 0j
     return vectors, offsets
+
+
+def segment_name(axis, code):
+    """The segment that gives a code's vector: the held one for the check code."""
+    return f"{axis}{code:+d}_held" if code == CHECK else f"{axis}{code:+d}"
 
 
 def model(code, gain, compression):

@@ -1,6 +1,6 @@
 # sicrx build and test targets
 
-.PHONY: all fsm fsm-bench test closed-loop signoff layout crossed-corners clean
+.PHONY: all fsm fsm-bench test closed-loop closed-loop-phase15 signoff layout crossed-corners clean
 
 all: fsm
 
@@ -15,6 +15,11 @@ test:
 
 closed-loop:
 	signoff sim signoff/sicrx.toml closed_loop --corner tt
+
+# Closed loop with the transmitter 15 degrees ahead of lo_tx, a transmit delay that the radio does not
+# trim; outside CI
+closed-loop-phase15:
+	signoff sim signoff/sicrx.toml closed_loop --corner tt --at tx_lead=15 --out build/closed_loop_phase15
 
 signoff:
 	signoff run signoff/sicrx.toml

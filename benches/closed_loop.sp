@@ -5,8 +5,11 @@
 * ngspice lowers the truncation-error tolerance to 1 once XSPICE devices are present, which doubles
 * the time points; xtrtol = 7 restores the standard value.
 .option bypass=1 xtrtol=7
+.option klu
 
 .param flo=400e6 theta=45 range=0.75
+* transmitter phase ahead of lo_tx's pulse centre, for runs with an untrimmed transmit delay
+.param tx_lead=0
 * replica +6 dBm available from 50 ohm, leak -10 dBm + 20 log10(range)
 .param arep={sqrt(8*50*4e-3)} aleak={range*sqrt(8*50*1e-4)}
 
@@ -15,9 +18,10 @@
 * zero ends at t_on. The transmitter comes on 10 dB low: the code-zero vector is taken so and scaled,
 * because at full level it clips the TIA at ss_cold. The enable comes with the full level, and the
 * FSM's start wait (8 cycles after two synchroniser stages) lets the full-level step settle before its
-* first decision. The FSM is done about 725 ns after the enable; the transmitter then stays on for the
-* 80 ns settling and 16-cycle window of the residue, and off for the same.
-.param t_on=85n t_full=210n t_off=1065n t_stop=1195n
+* first decision. The FSM's two passes are done 1.43 us after the enable, or one clk_cal cycle later;
+* the transmitter then stays on for the 80 ns settling and 16-cycle window of the residue, with 15 ns
+* to spare, and off for the same.
+.param t_on=85n t_full=210n t_off=1780n t_stop=1910n
 .csparam t_stop={t_stop}
 
 * The operating point has more than one solution (the vref loop's false state among them); the
@@ -56,12 +60,12 @@ ris is 0 1e12
 bhc hc 0 v = v(ic)/sqrt(v(ic)^2 + v(is)^2 + 1e-12)
 bhs hs 0 v = v(is)/sqrt(v(ic)^2 + v(is)^2 + 1e-12)
 
-* transmitter: the carrier peaks at the lo_tx centre, the leak leads it by theta
+* transmitter: the carrier peaks at the lo_tx centre (tx_lead earlier), the leak leads it by theta
 * en switches the transmitter, lvl holds it 10 dB low until t_full; 10 ns ramps
 ven en 0 pwl(0 0 {t_on} 0 {t_on+10n} 1 {t_off} 1 {t_off+10n} 0)
 vlvl lvl 0 pwl(0 0.316228 {t_full} 0.316228 {t_full+10n} 1)
-bcar carrier 0 v = cos(2*pi*flo*time)*v(hc) + sin(2*pi*flo*time)*v(hs)
-bcarq carrier_q 0 v = cos(2*pi*flo*time)*v(hs) - sin(2*pi*flo*time)*v(hc)
+bcar carrier 0 v = cos(2*pi*flo*time + {tx_lead*pi/180})*v(hc) + sin(2*pi*flo*time + {tx_lead*pi/180})*v(hs)
+bcarq carrier_q 0 v = cos(2*pi*flo*time + {tx_lead*pi/180})*v(hs) - sin(2*pi*flo*time + {tx_lead*pi/180})*v(hc)
 btx tx_src 0 v = v(en)*v(lvl)*arep*v(carrier)
 blk lk_src 0 v = v(en)*v(lvl)*aleak*(v(carrier)*cos(theta*pi/180) + v(carrier_q)*sin(theta*pi/180))
 

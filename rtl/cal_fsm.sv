@@ -13,7 +13,9 @@ module cal_fsm #(
   parameter integer DECISION_CYCLES     = 6,
   // after moves of 4 LSB or less
   parameter integer MIN_DECISION_CYCLES = 4,
-  parameter integer PASSES              = 1
+  // One pass misses 20 dB once the replica is a few degrees off the LO axis;
+  // two hold it up to about 20 degrees, in 1.43 us.
+  parameter integer PASSES              = 2
 ) (
   input  logic       clk,
   input  logic       rst_n,

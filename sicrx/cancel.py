@@ -27,7 +27,7 @@ SETTLED = 120e-9
 SHORT_CYCLES = 8
 LONG_CYCLES = 16
 STAND_IN = os.path.join("build", "fsm", "cal_search_tb.vvp")
-RESULT = re.compile(r"^(code_i|code_q|done|fail|cal_time_ns) = (-?\d+)\s*$", re.MULTILINE)
+RESULT = re.compile(r"^(code_i|code_q|done|fail|cal_time_ns|passes) = (-?\d+)\s*$", re.MULTILINE)
 
 
 def fit_plan():
@@ -108,7 +108,7 @@ def stand_in_arguments(leak, fits, impedance):
 def parse_stand_in(text):
     """Codes and status that the one-calibration bench printed."""
     values = {name: int(value) for name, value in RESULT.findall(text)}
-    missing = {"code_i", "code_q", "done", "fail", "cal_time_ns"} - set(values)
+    missing = {"code_i", "code_q", "done", "fail", "cal_time_ns", "passes"} - set(values)
     if missing:
         raise MeasurementError(f"the stand-in printed no {', '.join(sorted(missing))}")
     if values["done"] != 1:
@@ -141,6 +141,7 @@ def figures(fit_means, final_means, fits, impedance, codes, supply):
         "code_i": codes["code_i"],
         "code_q": codes["code_q"],
         "model_cal_time_us": 1e-3 * codes["cal_time_ns"],
+        "model_passes": codes["passes"],
         "model_fail": codes["fail"],
         "vector_error_db": abs(20 * math.log10(abs(modelled) / abs(transistors))),
         "vector_error_deg": abs(math.degrees(cmath.phase(modelled / transistors))),
@@ -159,7 +160,8 @@ def main():
         fits = canceller_fit(fit_means)
         leak = (segment_value(fit_means, "low0", "output") - segment_value(fit_means, "off0", "output")) / LOW
         codes = calibrate(stand_in_arguments(leak, fits, impedance))
-        print(f"{BENCH}: the stand-in calibrates to I {codes['code_i']:+d}, Q {codes['code_q']:+d}", flush=True)
+        print(f"{BENCH}: the stand-in calibrates to I {codes['code_i']:+d}, Q {codes['code_q']:+d} "
+              f"in {codes['passes']} passes", flush=True)
         second = final_plan(codes["code_i"], codes["code_q"])
         frontend.simulate(second, setting, BENCH)
         final_means = frontend.measure_runs(second, setting.supply)

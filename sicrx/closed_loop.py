@@ -16,6 +16,8 @@ LO_START_SETTLE = 40e-9
 GUARD = 1e-9
 # the transmitter runs 10 dB low in the FSM's start wait, until it steps to full level
 LOW_LEVEL = 10 ** (-10 / 20)
+# a sign and five magnitude trials on each axis
+DECISIONS_PER_PASS = 12
 CODE_I = ["v(si)", "v(ci4)", "v(ci3)", "v(ci2)", "v(ci1)", "v(ci0)"]
 CODE_Q = ["v(sq)", "v(cq4)", "v(cq3)", "v(cq2)", "v(cq1)", "v(cq0)"]
 
@@ -58,6 +60,17 @@ def step_settle_ns(waves, supply, cal_en):
     if len(outside) == 0:
         return 0.0
     return 1e9 * (time[outside[-1]] - first)
+
+
+def passes_run(waves, supply, cal_en, done):
+    """Calibration passes, from the comparator clocks between the enable and done (12 a pass)."""
+    time = waves["time"]
+    high = waves["v(cmp_clk)"] > supply / 2
+    inside = (time[1:] > cal_en) & (time[1:] < done)
+    decisions = int(np.count_nonzero(inside & high[1:] & ~high[:-1]))
+    if decisions == 0 or decisions % DECISIONS_PER_PASS:
+        raise MeasurementError(f"{decisions} comparator clocks in the calibration, not whole passes")
+    return decisions // DECISIONS_PER_PASS
 
 
 def operating_point(waves):
@@ -117,6 +130,7 @@ def measure(waves, supply):
         "code_i": code_i,
         "code_q": code_q,
         "cal_time_us": 1e6 * (done - cal_en),
+        "passes": passes_run(waves, supply, cal_en, done),
         "step_settle_ns": step_settle_ns(waves, supply, cal_en),
         "fail": float(waves["v(fail)"][end] > supply / 2),
         "vref_op_mv": 1e3 * vref_op,

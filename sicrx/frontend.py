@@ -169,6 +169,7 @@ def write_deck(run, setting):
         "",
         "* bypass skips devices whose terminals did not move",
         ".option bypass=1",
+        ".option klu",
         f".param flo={F_LO:.6g}",
         "",
         "* The operating point has more than one solution (the vref loop's false state among them); the",

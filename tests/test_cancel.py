@@ -23,7 +23,7 @@ def test_cancellation_and_agreement_of_a_known_case():
     transistors = modelled * 1.02 * cmath.exp(1j * math.radians(1.0))
     fit_means = means_of(off0=0.01 + 0.02j, low0=0.01 + 0.02j + zero * LOW)
     final_means = means_of(on=0.005 + zero + transistors, off=0.005 + 0j)
-    codes = {"code_i": 12, "code_q": 12, "cal_time_ns": 1125, "fail": 0}
+    codes = {"code_i": 12, "code_q": 12, "cal_time_ns": 1425, "fail": 0, "passes": 2}
     result = figures(fit_means, final_means, fits, IMPEDANCE, codes, 1.8)
     residue = abs(zero + transistors)
     assert result["cancel_db"] == pytest.approx(20 * math.log10(abs(zero) / residue), abs=1e-6)
@@ -54,16 +54,18 @@ def test_stand_in_sees_every_vector_negated():
 
 
 def test_stand_in_output_is_read():
-    text = "code_i = -17\ncode_q = 15\ndone = 1\nfail = 0\nsat_i = 0\nsat_q = 0\ncal_time_ns = 1125\npasses = 1\n"
+    text = "code_i = -17\ncode_q = 15\ndone = 1\nfail = 0\nsat_i = 0\nsat_q = 0\ncal_time_ns = 1425\npasses = 2\n"
     values = parse_stand_in(text)
     assert values["code_i"] == -17
     assert values["code_q"] == 15
+    assert values["passes"] == 2
 
 
 @pytest.mark.parametrize("text", [
     "code_i = -17\ndone = 1\nfail = 0\ncal_time_ns = 1125\n",
     "code_i = -17\ncode_q = 1x5\ndone = 1\nfail = 0\ncal_time_ns = 1125\n",
-    "code_i = -17\ncode_q = 15\ndone = 0\nfail = 0\ncal_time_ns = 1125\n",
+    "code_i = -17\ncode_q = 15\ndone = 0\nfail = 0\ncal_time_ns = 1125\npasses = 2\n",
+    "code_i = -17\ncode_q = 15\ndone = 1\nfail = 0\ncal_time_ns = 1425\n",
     "",
 ])
 def test_stand_in_output_missing_or_garbled_fails(text):

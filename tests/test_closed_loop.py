@@ -5,14 +5,14 @@ from sicrx.closed_loop import CODE_I, CODE_Q, LOW_LEVEL, measure
 from sicrx.waves import MeasurementError
 
 SUPPLY = 1.8
-T_ON, T_FULL, T_DONE, T_OFF, T_STOP = 85e-9, 210e-9, 935e-9, 1065e-9, 1195e-9
+T_ON, T_FULL, T_DONE, T_OFF, T_STOP = 85e-9, 210e-9, 1640e-9, 1780e-9, 1910e-9
 T_TRIAL = 400e-9
 
 
 def run(zero, calibrated, code_i=(1, 1, 0, 0, 0, 1), code_q=(0, 0, 1, 1, 0, 0), ripple=(0.44, 0.46),
-        clip=1.0, lo_tx_lead=0.0, carrier_error=0.0):
-    """Synthetic run: transmitter on at 85 ns 10 dB low, full level and enable at 210 ns, done at 935 ns,
-    transmitter off at 1065 ns.  clip scales the full-level code-zero vector."""
+        clip=1.0, lo_tx_lead=0.0, carrier_error=0.0, decisions=24):
+    """Synthetic run: transmitter on at 85 ns 10 dB low, full level and enable at 210 ns, done at 1640 ns,
+    transmitter off at 1780 ns.  clip scales the full-level code-zero vector."""
     time = np.arange(0, T_STOP, 0.125e-9)
     on = (time >= T_ON) & (time < T_OFF)
     full = time >= T_FULL
@@ -46,9 +46,13 @@ def run(zero, calibrated, code_i=(1, 1, 0, 0, 0, 1), code_q=(0, 0, 1, 1, 0, 0), 
         # the carrier held on lo_tx's pulse centre, 2 of 20 points into the period less the lead
         "v(hc)": np.full_like(time, np.cos(2 * np.pi * (2 / 20 - lo_tx_lead * 400e6) + carrier_error)),
         "v(hs)": np.full_like(time, np.sin(2 * np.pi * (2 / 20 - lo_tx_lead * 400e6) + carrier_error)),
-        # the comparators fire 60 ns after the first trial
-        "v(cmp_clk)": np.where((time >= T_TRIAL + 60e-9) & (time < T_TRIAL + 70e-9), SUPPLY, 0.0),
     }
+    # the comparators fire 60 ns after the first trial and every 50 ns after that
+    fired = np.zeros(len(time), dtype=bool)
+    for decision in range(decisions):
+        fire = T_TRIAL + 60e-9 + 50e-9 * decision
+        fired |= (time >= fire) & (time < fire + 10e-9)
+    waves["v(cmp_clk)"] = np.where(fired, SUPPLY, 0.0)
     searching = time >= T_TRIAL + 80e-9
     first_trial = (time >= T_TRIAL) & ~searching
     for name, bit in zip(CODE_I, code_i):
@@ -89,7 +93,7 @@ def test_ripple_time_and_power():
     assert low_first["vref_ripple_mv"] == pytest.approx(20.0)
     assert high_first["vref_ripple_mv"] == pytest.approx(20.0)
     assert low_first["vref_mean_mv"] == pytest.approx(450.0, abs=0.1)
-    assert low_first["cal_time_us"] == pytest.approx(0.725, abs=0.001)
+    assert low_first["cal_time_us"] == pytest.approx(1.43, abs=0.001)
     assert low_first["power_mw"] == pytest.approx(18.0)
 
 
@@ -131,3 +135,10 @@ def test_step_settling_to_a_quarter_lsb():
     # a quarter LSB is 1/62 of the MSB step: ln(62) time constants of 5 ns
     figures = measure(run(1, 0.1), SUPPLY)
     assert figures["step_settle_ns"] == pytest.approx(5 * np.log(62), abs=0.3)
+
+
+def test_passes_from_the_comparator_clocks():
+    assert measure(run(1, 0.1), SUPPLY)["passes"] == 2
+    assert measure(run(1, 0.1, decisions=12), SUPPLY)["passes"] == 1
+    with pytest.raises(MeasurementError):
+        measure(run(1, 0.1, decisions=18), SUPPLY)

@@ -12,8 +12,10 @@ MODEL := $(ROOT)/model/frontend_lin.sv
 
 .PHONY: build bench lint
 
-build: $(BUILD)/cal_fsm.vvp $(BUILD)/cal_fsm_tb.vvp $(BUILD)/cal_fsm_reset_tb_p1.vvp \
-       $(BUILD)/cal_fsm_reset_tb_p3.vvp $(BUILD)/cal_search_tb.vvp
+RESET_RUNS := default p1 p3
+
+build: $(BUILD)/cal_fsm.vvp $(BUILD)/cal_fsm_tb.vvp $(RESET_RUNS:%=$(BUILD)/cal_fsm_reset_tb_%.vvp) \
+       $(BUILD)/cal_search_tb.vvp
 
 $(BUILD):
 	mkdir -p $@
@@ -25,7 +27,10 @@ $(BUILD)/cal_fsm.vvp: $(RTL) | $(BUILD)
 $(BUILD)/cal_fsm_tb.vvp: $(RTL) $(MODEL) cal_fsm_tb.sv | $(BUILD)
 	$(IVERILOG) -s cal_fsm_tb -o $@ $^
 
-# The pass counter's width follows PASSES, so reset is tested at one and three passes
+# The pass counter's width follows PASSES, so reset is tested at the default and at one and three passes
+$(BUILD)/cal_fsm_reset_tb_default.vvp: $(RTL) cal_fsm_reset_tb.sv | $(BUILD)
+	$(IVERILOG) -s cal_fsm_reset_tb -o $@ $^
+
 $(BUILD)/cal_fsm_reset_tb_p%.vvp: $(RTL) cal_fsm_reset_tb.sv | $(BUILD)
 	$(IVERILOG) -s cal_fsm_reset_tb -Pcal_fsm_reset_tb.PASSES=$* -o $@ $^
 
@@ -39,12 +44,12 @@ bench: build
 	vvp -n $(BUILD)/cal_fsm_tb.vvp | tee $(BUILD)/cal_fsm_tb.log || status=1; \
 	grep -q '^failures = [0-9][0-9]*$$' $(BUILD)/cal_fsm_tb.log \
 	  || { echo "cal_fsm_tb gave no failure count" >&2; status=1; }; \
-	for passes in 1 3; do \
-	  echo "running cal_fsm_reset_tb, passes = $$passes"; \
-	  vvp -n $(BUILD)/cal_fsm_reset_tb_p$$passes.vvp | tee $(BUILD)/cal_fsm_reset_tb_p$$passes.log \
+	for run in $(RESET_RUNS); do \
+	  echo "running cal_fsm_reset_tb_$$run"; \
+	  vvp -n $(BUILD)/cal_fsm_reset_tb_$$run.vvp | tee $(BUILD)/cal_fsm_reset_tb_$$run.log \
 	    || status=1; \
-	  grep -q '^reset_unknowns = [0-9][0-9]*$$' $(BUILD)/cal_fsm_reset_tb_p$$passes.log \
-	    || { echo "cal_fsm_reset_tb gave no unknown count, passes = $$passes" >&2; status=1; }; \
+	  grep -q '^reset_unknowns = [0-9][0-9]*$$' $(BUILD)/cal_fsm_reset_tb_$$run.log \
+	    || { echo "cal_fsm_reset_tb_$$run gave no unknown count" >&2; status=1; }; \
 	done; \
 	exit $$status
 

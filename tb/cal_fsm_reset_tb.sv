@@ -1,8 +1,9 @@
 `timescale 1ns/1ps
 
 // Calibration FSM reset test
+// PASSES = 0 leaves the FSM at its own default.
 module cal_fsm_reset_tb #(
-  parameter integer PASSES = 1
+  parameter integer PASSES = 0
 );
 
   logic       clk = 1'b0;
@@ -13,11 +14,19 @@ module cal_fsm_reset_tb #(
   logic [5:0] code_i, code_q;
   logic       half, cmp_clk, busy, done, sat_i, sat_q, fail;
 
-  cal_fsm #(.PASSES(PASSES)) dut (
-    .clk(clk), .rst_n(rst_n), .cal_en(cal_en), .cmp_i(cmp_i), .cmp_q(cmp_q),
-    .code_i(code_i), .code_q(code_q), .half(half), .cmp_clk(cmp_clk),
-    .busy(busy), .done(done), .sat_i(sat_i), .sat_q(sat_q), .fail(fail)
-  );
+  if (PASSES > 0) begin : fsm
+    cal_fsm #(.PASSES(PASSES)) dut (
+      .clk(clk), .rst_n(rst_n), .cal_en(cal_en), .cmp_i(cmp_i), .cmp_q(cmp_q),
+      .code_i(code_i), .code_q(code_q), .half(half), .cmp_clk(cmp_clk),
+      .busy(busy), .done(done), .sat_i(sat_i), .sat_q(sat_q), .fail(fail)
+    );
+  end else begin : fsm
+    cal_fsm dut (
+      .clk(clk), .rst_n(rst_n), .cal_en(cal_en), .cmp_i(cmp_i), .cmp_q(cmp_q),
+      .code_i(code_i), .code_q(code_q), .half(half), .cmp_clk(cmp_clk),
+      .busy(busy), .done(done), .sat_i(sat_i), .sat_q(sat_q), .fail(fail)
+    );
+  end
 
   always #5 clk = ~clk;
 
@@ -37,7 +46,12 @@ module cal_fsm_reset_tb #(
   endtask
 
   initial begin
-    $display("reset test, passes = %0d", PASSES);
+    int passes;
+    passes = fsm.dut.PASSES;
+    if (PASSES > 0)
+      $display("reset test, passes = %0d", passes);
+    else
+      $display("reset test, passes = %0d, the FSM's default", passes);
 
     // Clock the flops from their unknown power-up state first
     repeat (3) @(negedge clk);
@@ -54,7 +68,7 @@ module cal_fsm_reset_tb #(
 
     // Run a whole calibration and look for unknowns at every cycle
     cal_en = 1'b1;
-    for (int cycle = 0; cycle < 500 * PASSES && done !== 1'b1; cycle++) begin
+    for (int cycle = 0; cycle < 500 * passes && done !== 1'b1; cycle++) begin
       @(negedge clk);
       if ((^{code_i, code_q, half, cmp_clk, busy, done, sat_i, sat_q, fail}) === 1'bx)
         count_unknowns($sformatf("calibration cycle %0d", cycle));
@@ -63,9 +77,9 @@ module cal_fsm_reset_tb #(
 
     $display("reset_unknowns = %0d", unknowns);
     if (unknowns != 0)
-      $fatal(1, "unknown outputs after reset, passes = %0d", PASSES);
+      $fatal(1, "unknown outputs after reset, passes = %0d", passes);
     if (done !== 1'b1)
-      $fatal(1, "calibration after reset did not finish, passes = %0d", PASSES);
+      $fatal(1, "calibration after reset did not finish, passes = %0d", passes);
     $finish(0);
   end
 

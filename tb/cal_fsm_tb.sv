@@ -403,6 +403,16 @@ module cal_fsm_tb;
   cal_fsm_bench #(.PASSES(2)) two_passes ();
   cal_fsm_bench #(.PASSES(3)) three_passes ();
 
+  // FSM at its own default, read for its pass count only
+  logic [5:0] idle_code_i, idle_code_q;
+  logic       idle_half, idle_cmp_clk, idle_busy, idle_done, idle_sat_i, idle_sat_q, idle_fail;
+
+  cal_fsm default_fsm (
+    .clk(1'b0), .rst_n(1'b0), .cal_en(1'b0), .cmp_i(1'b0), .cmp_q(1'b0),
+    .code_i(idle_code_i), .code_q(idle_code_q), .half(idle_half), .cmp_clk(idle_cmp_clk),
+    .busy(idle_busy), .done(idle_done), .sat_i(idle_sat_i), .sat_q(idle_sat_q), .fail(idle_fail)
+  );
+
   initial begin
     #100000000;
     $display("FAIL bench timed out");
@@ -410,7 +420,8 @@ module cal_fsm_tb;
   end
 
   initial begin
-    int checks, failures, misses, expected_misses;
+    int checks, failures, default_passes, default_misses;
+    realtime default_time;
 
     one_pass.run_all();
     two_passes.run_all();
@@ -418,15 +429,40 @@ module cal_fsm_tb;
 
     checks = one_pass.checks + two_passes.checks + three_passes.checks;
     failures = one_pass.failures + two_passes.failures + three_passes.failures;
-    misses = one_pass.misses + two_passes.misses + three_passes.misses;
-    expected_misses = one_pass.expected_misses + two_passes.expected_misses
-                    + three_passes.expected_misses;
 
     $display("cal_time: passes=1 cal_time_us=%0.3f", one_pass.first_cal_time / 1000.0);
     $display("cal_time: passes=2 cal_time_us=%0.3f", two_passes.first_cal_time / 1000.0);
     $display("cal_time: passes=3 cal_time_us=%0.3f", three_passes.first_cal_time / 1000.0);
-    $display("misses = %0d", misses);
-    $display("expected_misses = %0d", expected_misses);
+    $display("misses: passes=1 misses=%0d expected=%0d", one_pass.misses, one_pass.expected_misses);
+    $display("misses: passes=2 misses=%0d expected=%0d", two_passes.misses, two_passes.expected_misses);
+    $display("misses: passes=3 misses=%0d expected=%0d", three_passes.misses, three_passes.expected_misses);
+
+    // Pick the bench that ran the default pass count
+    default_passes = default_fsm.PASSES;
+    default_misses = -1;
+    case (default_passes)
+      1: begin default_time = one_pass.first_cal_time; default_misses = one_pass.misses; end
+      2: begin default_time = two_passes.first_cal_time; default_misses = two_passes.misses; end
+      3: begin default_time = three_passes.first_cal_time; default_misses = three_passes.misses; end
+      default: begin
+        failures++;
+        $display("FAIL the FSM's default of %0d passes has no bench", default_passes);
+      end
+    endcase
+
+    // The default must reach 20 dB over the whole misalignment grid, up to 20 degrees, because the
+    // radio's transmit chain leaves the replica's phase untrimmed. One pass misses there and its
+    // misses are listed above without failing.
+    checks++;
+    if (default_misses != 0) begin
+      failures++;
+      $display("FAIL the default of %0d passes misses 20 dB in %0d grid cases", default_passes, default_misses);
+    end
+
+    $display("default_passes = %0d", default_passes);
+    $display("default_cal_time_us = %0.3f", default_time / 1000.0);
+    $display("default_misses = %0d", default_misses);
+    $display("one_pass_misses = %0d", one_pass.misses);
     $display("%0d checks, %0d failed", checks, failures);
     $display("failures = %0d", failures);
     if (failures != 0)

@@ -28,6 +28,7 @@ Xload dec 0 0 vdig vdig decbuf sky130_fd_sc_hd__buf_2
 
 * Tighten reltol because the default one moves the threshold by about 0.5 mV.
 .option reltol=1e-4
+.option klu
 
 .control
 * constants stay in the const plot, which every later plot can read

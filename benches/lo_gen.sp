@@ -2,6 +2,7 @@
 .include $ROOT/spice/sicrx.spice
 
 .option bypass=1
+.option klu
 
 .param flo=400e6
 .csparam flo={flo}

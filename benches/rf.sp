@@ -3,6 +3,7 @@
 
 * bypass skips devices whose terminals did not move; it cuts the run by about a third
 .option bypass=1
+.option klu
 
 .param flo=400e6 fif=2e6
 * -40 dBm available from 50 ohm

@@ -2,6 +2,7 @@
 .include $ROOT/spice/sicrx.spice
 
 .option bypass=1
+.option klu
 
 * supply ramp and reset
 vdd vdd 0 pwl(0 0 20n {vdd})

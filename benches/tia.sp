@@ -60,6 +60,9 @@ rcin inin vref 533
 rcq inq vref 533
 rcqn inqn vref 533
 
+* KLU serves the transient and the .ac runs alike; only .noise needs the default solver.
+.option klu
+
 .control
 * Idle point from a transient
 tran 1n 3u

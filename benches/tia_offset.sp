@@ -48,6 +48,8 @@ rcin netin vref 1e12
 rcq netq vref 1e12
 rcqn netqn vref 1e12
 
+.option klu
+
 .control
 * Drive the gain probes as a 1 V differential source in the gate leads. The operating points ignore them.
 alter @vfi[acmag] = 0.5

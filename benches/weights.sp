@@ -36,6 +36,8 @@ vt_qb_3 xcanc.xbqb.t3 0 dc 0.45 ac 0
 vt_qb_4 xcanc.xbqb.t4 0 dc 0.45 ac 0
 vt_qb_h xcanc.xbqb.th 0 dc 0.45 ac 0
 
+.option klu
+
 .control
 * Measure each group alone. Driving all probes at once would lose the share of the off-switch
 * capacitance that couples between groups through the bank's shared nodes.

@@ -44,6 +44,9 @@ CODE_BITS = {
     "i": ["ci0", "ci1", "ci2", "ci3", "ci4", "si"],
     "q": ["cq0", "cq1", "cq2", "cq3", "cq4", "sq"],
 }
+# nodes of lo_gen and the canceller (their logic among them) that the KLU deck takes from the default
+# solver's operating point
+LOGIC_NODE = re.compile(r"^(xcore\.(?:xlo|xcn)\.[a-z0-9_]+) = ([-+0-9.eE]+)$", re.MULTILINE)
 FAILURES = re.compile(r"^\s*error|aborted|timestep too small|op failed|singular matrix|no such|cannot|"
                       r"unknown subckt|could not find", re.IGNORECASE | re.MULTILINE)
 
@@ -152,8 +155,9 @@ def _envelope(run, levels):
     return [(0.0, 0.0), (START, 0.0), (START + RAMP, levels[0])] + _stepped(run, levels, RAMP)[1:]
 
 
-def write_deck(run, setting):
-    """Write the run's deck into its folder and return its path."""
+def write_deck(run, setting, nodesets=None, operating_point=False):
+    """Write the run's deck into its folder and return its path; with operating_point, a deck that only
+    prints the operating point with the default solver."""
     segments = run.segments
     for segment, (_, stop) in zip(segments, run.bounds()):
         transmitting = segment.replica_db is not None or segment.leak_dbm is not None
@@ -169,7 +173,7 @@ def write_deck(run, setting):
         "",
         "* bypass skips devices whose terminals did not move",
         ".option bypass=1",
-        ".option klu",
+        *([] if operating_point else [".option klu"]),
         f".param flo={F_LO:.6g}",
         "",
         "* The operating point has more than one solution (the vref loop's false state among them); the",
@@ -178,6 +182,7 @@ def write_deck(run, setting):
         "* on the drawn canceller land at vref = 0.03 V with 247 mA from the supply.",
         ".nodeset v(vref)=0.45 v(vg_ip)=0.45 v(vg_in)=0.45 v(vg_qp)=0.45 v(vg_qn)=0.45 v(out_ip)=0.8 "
         "v(out_in)=0.8 v(out_qp)=0.8 v(out_qn)=0.8",
+        *[f".nodeset v({node})={level:.6g}" for node, level in (nodesets or {}).items()],
         "",
         "* supply, bias and reset from the operating point",
         "vdd vdd 0 {vdd}",
@@ -265,22 +270,53 @@ def write_deck(run, setting):
         "+ out_ip out_in out_qp out_qn cn_ip cn_in cn_qp cn_qn vg_ip vg_in vg_qp vg_qn lo_tx clk_cal vref vdd 0",
         "+ sicrx_core",
         "",
-        ".control",
-        "set num_threads=1",
-        "save " + " ".join(SAVED),
-        f"tran 50p {run.stop:.6g}",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "wrdata run.dat " + " ".join(SAVED),
-        "rusage totcputime",
-        ".endc",
-        ".end",
-        "",
     ]
-    path = os.path.join(run.folder, "run.sp")
+    if operating_point:
+        lines += [".control", "set num_threads=1", "op", "set width=200", "print all > op.txt", ".endc", ".end", ""]
+    else:
+        lines += [
+            ".control",
+            "set num_threads=1",
+            "save " + " ".join(SAVED),
+            f"tran 50p {run.stop:.6g}",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "wrdata run.dat " + " ".join(SAVED),
+            "rusage totcputime",
+            ".endc",
+            ".end",
+            "",
+        ]
+    path = os.path.join(run.folder, "op.sp" if operating_point else "run.sp")
     with open(path, "w") as handle:
         handle.write("\n".join(lines))
     return path
+
+
+def operating_nodesets(run, setting):
+    """Levels of lo_gen's and the canceller's nodes at the default solver's operating point, as nodesets for
+    the KLU run.
+
+    With KLU alone the operating point of the analog core can land with lo_gen's and the decoders' gates
+    near half supply (vref 0.04 V and 0.3 A from the supply in the fit run of cancel at tt), a state that
+    the default solver does not reach. Nodesets on the logic from the default solver's own operating point
+    steer KLU to the same solution at every corner, so read_run's check at time zero holds.
+    """
+    write_deck(run, setting, operating_point=True)
+    for stale in ("op.txt", "op.log"):
+        if os.path.exists(os.path.join(run.folder, stale)):
+            os.remove(os.path.join(run.folder, stale))
+    with open(os.path.join(run.folder, "op.log"), "w") as log:
+        status = subprocess.run(["ngspice", "-b", "op.sp"], cwd=run.folder, stdout=log,
+                                stderr=subprocess.STDOUT).returncode
+    path = os.path.join(run.folder, "op.txt")
+    if status != 0 or not os.path.isfile(path):
+        raise MeasurementError(f"{run.name}: the operating point with the default solver failed (see op.log)")
+    with open(path) as handle:
+        levels = {node: float(level) for node, level in LOGIC_NODE.findall(handle.read())}
+    if not levels:
+        raise MeasurementError(f"{run.name}: the operating point printed no logic node")
+    return levels
 
 
 def parallel_jobs(default=4):
@@ -300,7 +336,8 @@ def simulate(runs, setting, bench, jobs=None):
         for stale in ("run.dat", "run.log"):
             if os.path.exists(os.path.join(run.folder, stale)):
                 os.remove(os.path.join(run.folder, stale))
-        write_deck(run, setting)
+        print(f"{bench}: operating point of {run.name} with the default solver", flush=True)
+        write_deck(run, setting, operating_nodesets(run, setting))
 
     pending = list(runs)
     active = {}

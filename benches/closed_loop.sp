@@ -18,8 +18,8 @@
 * zero ends at t_on. The transmitter comes on 10 dB low: the code-zero vector is taken so and scaled,
 * because at full level it clips the TIA at ss_cold. The enable comes with the full level, and the
 * FSM's start wait (8 cycles after two synchroniser stages) lets the full-level step settle before its
-* first decision. The FSM's two passes are done 1.43 us after the enable, or one clk_cal cycle later;
-* the transmitter then stays on for the 80 ns settling and 16-cycle window of the residue, with 15 ns
+* first decision. The FSM's two passes are done about 1.43 us after the enable (1.425 us at tt); the
+* transmitter then stays on for the 80 ns settling and 16-cycle window of the residue, with about 20 ns
 * to spare, and off for the same.
 .param t_on=85n t_full=210n t_off=1780n t_stop=1910n
 .csparam t_stop={t_stop}

@@ -129,3 +129,60 @@ In the 60 ns test the canceller's banks took about two thirds of the time and it
 about 28%. The decoders' outputs are static, yet ngspice's bypass did not skip their transistors;
 the likely cause, the dumps coupling into the select lines through the switches' overlap
 capacitance, was not checked.
+
+KLU solver
+----------
+
+Every transient deck in ``benches/`` and every deck that the command benches write (``cancel``,
+``codemap`` and ``canceller_map`` through ``sicrx/frontend.py``) runs ngspice's KLU solver
+(``.option klu``) from commit 4be19ac. The ``noise`` deck keeps the default Sparse 1.3 solver,
+because KLU breaks ``.noise``. The ``tia`` deck takes its idle point from a transient and its loop
+gains from ``.ac`` runs, and ``tia_offset`` and ``weights`` run ``.op`` and ``.ac`` only. KLU serves
+all of these analyses, so each of these decks sets it once for the whole deck.
+
+The figures below come from the schematic with the canceller's reduced capacitance extraction, as
+``make layout`` writes it, at tt. Each bench ran once with KLU and once from a copy of the same
+commit with the ``.option klu`` lines removed. The two ``rf`` runs ran side by side on the 8-core
+machine while other simulations shared it (load 8 to 11), so their CPU times compare; the short
+benches ran one after the other. The CPU time is the user time of ``signoff sim``, which includes
+the post.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figures with KLU
+     - Figures with Sparse
+     - CPU-minutes, KLU
+     - CPU-minutes, Sparse
+   * - ``rf``, 400 MHz LO, 580 ns
+     - gain 22.456 dB, S11 -16.177 dB
+     - gain 22.456 dB, S11 -16.156 dB
+     - 10.1
+     - 15.2
+   * - ``lo_gen``
+     - windows 598.97 to 600.10 ps, centre error 0.408 degree, lo_tx offset -0.156 degree,
+       8.538 mW
+     - the same, 8.542 mW
+     - 1.2
+     - 1.9
+   * - ``tia``, ``tia_offset``, ``weights``, ``comparator`` (no mismatch)
+     - every figure equal to the printed digits (offsets without mismatch below 1e-9 mV)
+     - the same
+     - under 0.3 each
+     - under 0.3 each
+
+KLU cut the ``rf`` run by a third and moved S11 by 0.02 dB.
+
+With KLU alone, the operating point of the analog core in ``cancel``'s fit run at tt landed with
+lo_gen's and the code decoders' gates near half supply: vref at 0.043 V and 0.30 A from the
+supply. The run's check at time zero caught it. Extra nodesets on the bias nodes moved the false
+state to another corner rather than removing it, because the logic sets it. Each command-bench run
+therefore first takes its operating point with the default solver (an ``op`` run of a few seconds)
+and gives every node of lo_gen and the canceller to the KLU deck as a nodeset. This reached the
+working point in both of ``cancel``'s runs at tt, ss_cold and ff_hot. The ``closed_loop`` deck
+reaches it with KLU as it is at the same three corners (operating-point runs), and ``rf`` at tt.
+
+The two-pass ``closed_loop`` (1.91 us, KLU) took 35.0 CPU-minutes at tt with the machine shared
+(load about 10), against 46.3 for the one-pass deck (1.195 us, Sparse) in the CI run of e86e002.
+``cancel`` at tt took 12.3 CPU-minutes, 12.0 of them in its two transient runs, against 20.2.

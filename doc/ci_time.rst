@@ -160,6 +160,11 @@ the post.
      - gain 22.456 dB, S11 -16.156 dB
      - 10.1
      - 15.2
+   * - ``startup``, 450 ns from a 20 ns ramp
+     - settled at 296.23 ns, vref 0.44824 V, output common modes 0.81516 and 0.81525 V
+     - settled at 296.21 ns, vref 0.44815 V, output common modes 0.81550 and 0.81532 V
+     - 6.6
+     - 10.5
    * - ``lo_gen``
      - windows 598.97 to 600.10 ps, centre error 0.408 degree, lo_tx offset -0.156 degree,
        8.538 mW
@@ -172,7 +177,8 @@ the post.
      - under 0.3 each
      - under 0.3 each
 
-KLU cut the ``rf`` run by a third and moved S11 by 0.02 dB.
+KLU cut the ``rf`` run by a third and moved S11 by 0.02 dB. The two ``startup`` runs overlapped
+for only part of their time, and every window and settling time agreed within 0.3 ns.
 
 With KLU alone, the operating point of the analog core in ``cancel``'s fit run at tt landed with
 lo_gen's and the code decoders' gates near half supply: vref at 0.043 V and 0.30 A from the

@@ -178,7 +178,7 @@ the post.
      - under 0.3 each
 
 KLU cut the ``rf`` run by a third and moved S11 by 0.02 dB. The two ``startup`` runs overlapped
-for only part of their time, and every window and settling time agreed within 0.3 ns.
+for only part of their time, and every window and settling time agreed within 0.4 ns.
 
 With KLU alone, the operating point of the analog core in ``cancel``'s fit run at tt landed with
 lo_gen's and the code decoders' gates near half supply: vref at 0.043 V and 0.30 A from the

@@ -171,13 +171,25 @@ the post.
      - the same, 8.542 mW
      - 1.2
      - 1.9
+   * - ``codemap``, 994 ns in three runs, one at a time with Sparse and two with KLU
+     - rotation 2.62 degrees (I 2.62, Q 2.19), full scale 1.009 A_FR, compression 1.90%, steps 2.91
+       to 3.66%, fit error 0.55%
+     - rotation 1.89 degrees (I 1.89, Q 1.20), full scale 1.009 A_FR, compression 1.42%, steps 3.04
+       to 3.60%, fit error 0.67%
+     - 16.6
+     - 24.6
    * - ``tia``, ``tia_offset``, ``weights``, ``comparator`` (no mismatch)
      - every figure equal to the printed digits (offsets without mismatch below 1e-9 mV)
      - the same
      - under 0.3 each
      - under 0.3 each
 
-KLU cut the ``rf`` run by a third and moved S11 by 0.02 dB. The two ``startup`` runs overlapped
+KLU cut the ``rf`` run by a third and moved S11 by 0.02 dB. ``codemap`` is the exception: its
+rotation moved by 0.7 degree and its compression by 0.5 point, although both runs start from the
+same operating point. The likely cause is that its figures come from the charge into the summing
+nodes, which follows the time steps that each solver's rounding leads to, so that the difference
+measures the bench's own numerical error more than either solver; this was not checked. A run with
+tighter tolerances should settle it before the rotation row is read to better than about 1 degree. The two ``startup`` runs overlapped
 for only part of their time, and every window and settling time agreed within 0.4 ns.
 
 With KLU alone, the operating point of the analog core in ``cancel``'s fit run at tt landed with
@@ -185,10 +197,36 @@ lo_gen's and the code decoders' gates near half supply: vref at 0.043 V and 0.30
 supply. The run's check at time zero caught it. Extra nodesets on the bias nodes moved the false
 state to another corner rather than removing it, because the logic sets it. Each command-bench run
 therefore first takes its operating point with the default solver (an ``op`` run of a few seconds)
-and gives every node of lo_gen and the canceller to the KLU deck as a nodeset. This reached the
+and gives the nodes of lo_gen and the canceller (not those inside standard cells) to the KLU deck
+as nodesets. This reached the
 working point in both of ``cancel``'s runs at tt, ss_cold and ff_hot. The ``closed_loop`` deck
 reaches it with KLU as it is at the same three corners (operating-point runs), and ``rf`` at tt.
 
-The two-pass ``closed_loop`` (1.91 us, KLU) took 35.0 CPU-minutes at tt with the machine shared
-(load about 10), against 46.3 for the one-pass deck (1.195 us, Sparse) in the CI run of e86e002.
-``cancel`` at tt took 12.3 CPU-minutes, 12.0 of them in its two transient runs, against 20.2.
+The benches of this branch with KLU took the times below, with the machine shared (load 7 to 11),
+against the CI run of e86e002 with Sparse. ``closed_loop`` now runs two passes for 1.91 us, where
+that run took one pass in 1.195 us. ``codemap`` ran two of its runs at a time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU-minutes with KLU
+     - CPU-minutes in the CI run of e86e002
+   * - ``closed_loop``, tt
+     - 35.0
+     - 46.3
+   * - ``closed_loop``, ss_cold
+     - 31.7
+     - 44.7
+   * - ``closed_loop``, ff_hot
+     - 39.0
+     - 45.9
+   * - ``cancel``, tt
+     - 12.3
+     - 20.2
+   * - ``codemap``, tt
+     - 16.6
+     - 28.0
+   * - ``canceller_map``, tt
+     - 6.1
+     - 10.8

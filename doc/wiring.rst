@@ -51,7 +51,7 @@ report prints the total with the contacts beside each figure.
    * - ``xs_ohm``: Rx to each sampling switch
      - 3 ohm
      - 63.5 ohm
-     - 2.0 ohm (4.8 with contacts)
+     - 2.6 ohm (5.4 with contacts)
    * - ``summing_ohm``: summing-node pin to each bank's select switches
      - 10 ohm
      - 264 ohm
@@ -65,11 +65,12 @@ report prints the total with the contacts beside each figure.
      - 264 ohm
      - 6.4 ohm (8.2)
 
-Both columns come from ``layout/wiring.py`` at commit e195c9b: the first on an RC extraction of the
-drawing of 9cd258f, the second on ``make wiring``'s extraction of e195c9b's drawing. The wider
+Both columns come from ``layout/wiring.py`` as committed in e195c9b (unchanged since): the first on an
+RC extraction of the drawing of 9cd258f, the second on ``make wiring``'s extraction of the drawing of
+193bb80. The wider
 channel costs capacitance. Each LO phase carries 341 to 350 fF of wiring against 228 to 233 fF,
 which lo_tx's 300 fF dummy follows, and each Cs net 370 to 399 fF against 207 to 216 fF, which a Cs
-of 56 um instead of 56.86 um makes up. xs carries 67 fF against 82 fF.
+of 56 um instead of 56.86 um makes up. xs carries 63 fF against 82 fF.
 
 Code map with the channel's resistance
 --------------------------------------

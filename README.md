@@ -81,18 +81,40 @@ that list.
 
 ## The drawn canceller
 
-The canceller core is drawn by `layout/canceller.py` (`make layout`) and takes 191,302 um2 (its
-bounding box, in the CI run above), with the four Cs of 6.5 pF along its top, the four banks below
-them and the code decoders' kit cells in one row to their left. Each bank's 31.5 units sit in a common-centroid array of 5.5 um MIM
-plates inside a ring of dummies, on met3 plates tied to vss. Both of the kit's DRC decks find
-nothing in it, LVS matches its 505 devices and 25 ports, and Magic's capacitance extraction gives
-7,588 fF of wiring (`signoff run signoff/canceller.toml --only drc,lvs,pex` on the working tree
-that became 6a2133e, whose drawing e86e002 keeps; the CI run above passed the same checks). The unit top plates carry about 12 fF of wiring each, so the plates are drawn
-small enough that plate and wiring together keep the schematic's weight, and stubs on the
-8-unit and 16-unit weights keep every carry within 0.09 LSB in the extraction
-(`python3 layout/weights.py`). Every bench of both configurations simulates this extraction,
-reduced by `layout/reduce.py` (fingers merged, the ring's shorted dummies dropped, couplings under
-1 fF grounded at both nets).
+The canceller core is drawn by `layout/canceller.py` (`make layout`). The four banks stand in a row,
+each with its 31.5 units in a common-centroid array of 5.5 um MIM plates inside a ring of dummies on
+met3 plates tied to vss, and its switch row above the array. The code decoders' kit cells sit in one
+row to their left. A channel of met4 buses above the banks carries the four summing nodes, the four
+LO phases, the four Cs nets and vref, and the samplers, the replica port and the four sampling
+switches stand above it. Every shared track of a bank's switch row that carries charge (summing
+nodes, vref and the Cs nets) has a met4 strap stacked down to it. The four sampling switches sit
+side by side under one short xs strap that Rx's contact head joins, each LO pin lies at its
+sampling switch, and gate fingers are at most 4.5 um wide (2.5 um in the samplers, whose gate strips
+are strapped between every pair of columns). The unit top plates carry about 12 fF of wiring each,
+so the plates are drawn small enough that plate and wiring together keep the schematic's weight,
+and every carry stays within 0.069 LSB in the extraction (`python3 layout/weights.py`).
+
+Every bench of both configurations simulates Magic's capacitance extraction of the drawing, reduced
+by `layout/reduce.py` (fingers merged, the ring's shorted dummies dropped, couplings under 1 fF
+grounded at both nets) into `build/layout/canceller_sim.spice`. That extraction puts each net on one
+node, so the drawing keeps every net class inside a resistance or delay budget, and `make wiring`
+shows it from an RC extraction of the same drawing (`layout/wiring.py`, in CI). Its figures for the
+drawing as it landed first (9cd258f) and for this one (193bb80), by `layout/wiring.py` as committed
+in e195c9b:
+
+| Figure | Budget | First drawing | This drawing |
+| --- | --- | --- | --- |
+| LO pin to its sampling switch's gates | 6 ps | 92.1 ps | 3.7 ps |
+| spread of the four sampling switches | 2 ps | 31.7 ps | 0.04 ps |
+| LO pin to every other gate | 20 ps | 114.5 ps | 14.2 ps |
+| Rx to each sampling switch | 3 ohm | 63.5 ohm | 2.6 ohm |
+| summing-node pin to each bank's select switches | 10 ohm | 264 ohm | 4.3 ohm |
+| sampling switch to each bank's share switches | 10 ohm | 122 ohm | 6.5 ohm |
+| vref pin to the reset switches | 10 ohm | 264 ohm | 6.4 ohm |
+
+`doc/wiring.rst` defines each figure and records `make codemap-rc`, which runs codemap at tt on an
+RC netlist that keeps the channel's resistors beside the capacitance-only run. The RC netlist costs
+several times the CPU time of the capacitance-only one, so the benches keep the latter.
 
 ![Canceller layout](doc/canceller_layout.png)
 
@@ -151,11 +173,15 @@ Run the tests (`.ci/run` calls this after building the FSM and the layout):
 
     make test
 
-`.ci/run` installs the Python packages, builds the FSM, draws and extracts the canceller, runs the
-tests and then both sign-off configurations, `signoff/sicrx.toml` (every row of the specification)
-and `signoff/canceller.toml` (the drawn canceller: DRC, LVS, extraction and its carry bench), and
-prints the open items. `make crossed-corners` runs each block's shortest bench at the crossed
-corners of `corners/crossed.toml`, outside CI.
+`.ci/run` installs the Python packages, builds the FSM, draws and extracts the canceller, checks
+its wiring (`make wiring`), runs the tests and then both sign-off configurations,
+`signoff/sicrx.toml` (every row of the specification) and `signoff/canceller.toml` (the drawn
+canceller: DRC, LVS, extraction and its carry bench), and prints the open items.
+
+Outside CI, `make crossed-corners` runs each block's shortest bench at the crossed corners of
+`corners/crossed.toml`, `make codemap-rc` runs codemap at tt on the channel's RC netlist beside the
+capacitance-only one (about an hour and a half), and `make closed-loop-phase15` runs the closed
+loop at tt with the transmitter 15 degrees ahead of lo_tx's centre.
 
 ## Layout of the project
 
@@ -165,11 +191,11 @@ corners of `corners/crossed.toml`, outside CI.
 | `benches/` | ngspice decks: `startup`, `closed_loop`, `rf`, `noise`, `lo_gen`, `tia`, `comparator`, and the one-sample mismatch decks `tia_offset` and `weights` |
 | `rtl/`, `model/`, `tb/` | the calibration FSM, its real-number stand-in and its Icarus benches |
 | `sicrx/` | Python measurement: the posts of the decks and the `codemap`, `cancel` and `canceller_map` command benches |
-| `layout/` | the canceller's drawing script, its extraction settings, the reduction of the extraction for simulation, a weight report and the layout picture |
-| `corners/` | the crossed corners, a configuration that includes the sign-off's |
+| `layout/` | the canceller's drawing script, its extraction settings, the reduction of the extraction for simulation, the weight and wiring reports, the code-map comparison and the layout picture |
+| `corners/` | the crossed corners and the RC code map, configurations that include the sign-off's |
 | `tests/` | pytest tests of `sicrx/`; inputs in `tests/cases/` |
 | `signoff/` | the configuration, the copies of the locked limits and the pending list |
-| `doc/` | design review table, failure notes, crossed corners, CI time and the layout picture |
+| `doc/` | design review table, failure notes, crossed corners, wiring, CI time and the layout picture |
 
 ## How the benches work
 
@@ -193,7 +219,9 @@ the mean centre of lo_tx's last 16 pulses (within 1 degree, the architecture's b
 In `closed_loop` the transmitter comes on 10 dB low at 85 ns, and the code-zero vector is taken
 before the enable and scaled by 10 dB, because at full level it clips the TIA at ss_cold. The
 transmitter steps to full level with the FSM's enable at 210 ns; the FSM's start wait (8 clk_cal
-cycles after two synchroniser stages) lets that step settle before its first decision. Each
+cycles after two synchroniser stages) lets that step settle before its first decision. The FSM runs
+its default of two passes (I, Q, then I and Q again, each search from magnitude zero), done about
+1.43 us after the enable, and the residue window follows at 1.78 us. Each
 baseband vector is the mean of the differential outputs over 16 whole LO cycles at least 80 ns
 after its event (40 ns after the LO's start for the first), less the same mean with the
 transmitter off at the same code.

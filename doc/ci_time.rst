@@ -230,3 +230,10 @@ that run took one pass in 1.195 us. ``codemap`` ran two of its runs at a time.
    * - ``canceller_map``, tt
      - 6.1
      - 10.8
+
+With the transmitter, and so the replica and the leak, 15 degrees ahead of lo_tx's centre
+(``make closed-loop-phase15``, a delay in the radio's transmit chain that it does not trim), the
+two-pass closed loop at tt reached 26.97 dB with I -17 and Q +16 in 1.425 us, where the default run
+beside it reached 39.99 dB (I -16, Q +16). Both ran on the two-pass and KLU commits of this cut with
+the first drawing of the canceller (9cd258f's), before the redraw; the one-pass run of the fourth
+review ended at 11.4 dB in the same case.

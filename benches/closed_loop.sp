@@ -5,7 +5,8 @@
 * ngspice lowers the truncation-error tolerance to 1 once XSPICE devices are present, which doubles
 * the time points; xtrtol = 7 restores the standard value.
 .option bypass=1 xtrtol=7
-.option klu
+* This deck keeps the default Sparse solver: with KLU its operating point at ss_cold on the drawn
+* canceller landed in the false state (vref at 0.030 V), where Sparse finds the working one.
 
 .param flo=400e6 theta=45 range=0.75
 * transmitter phase ahead of lo_tx's pulse centre, for runs with an untrimmed transmit delay

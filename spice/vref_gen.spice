@@ -18,42 +18,25 @@ xrtop vdd target vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=80 $ 90 kohm, vdd/8
 xrbot target vss vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=11 $ 13.4 kohm, about 11.7 kohm with xrtop for the current's half
 xctarget target vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1.0 pF, 12 ns with the divider so that the target is up before vref
 
-* Error amplifier, a degenerated PMOS pair with cascoded mirrors on both sides
-* Every mirror output sits at the drain voltage of its input, so that the pull-up and pull-down
-* currents stay three times the pair currents. The plain mirrors differed by up to 5%, which set
-* vref 13 mV below the target at ss_cold and 8 mV above it at ff_hot.
+* Error amplifier, a degenerated PMOS pair with mirrors on both sides
 xptails tsense pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=1 $ 20 uA
 xptailt ttarget pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=1 $ matches xptails
-xrdeg tsense ttarget vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=13.5 $ about 15 kohm, keeps the wider pair's crossover near the old one
-xpsense dsense sense tsense tsense sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=1 $ low overdrive leaves the tail 0.22 V above saturation at ss_cold
-xptarget dtarget target ttarget ttarget sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=1 $ matches xpsense
-xndsense dsense dsense vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=1 $ wide for a low gate voltage, leaves the pair 0.18 V above saturation at ff_hot
-xndtarget dtarget dtarget vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=1 $ matches xndsense
-xnmsense nsc dsense vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=1 $ same unit as xndsense
-xnsc pmir ncasc nsc vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=1 $ holds xnmsense at the diode's drain voltage
-xpdmir p1 pmir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=1 $ PMOS mirror lets the drive rise above the follower's threshold, wide for a low saturation voltage
-xpdc pmir pcasc p1 vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=2 ad=46.4 as=46.4 pd=320.58 ps=320.58 m=1 $ low-voltage cascode, wide for a small saturation voltage at ff_hot
-xpmup p2 pmir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=3 mult=3 $ three times the pair current, 60 uA to slew the drive
-xpuc drive pcasc p2 vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=2 ad=46.4 as=46.4 pd=320.58 ps=320.58 m=3 mult=3 $ matches xpdc
-xnmdown ndc dtarget vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=3 mult=3 $ matches xpmup
-xndc drive ncasc ndc vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=3 mult=3 $ matches xnsc
-
-* Cascode bias
-* Two stacked diodes of the load unit put the NMOS cascodes' sources one gate voltage up. The
-* PMOS diode sets the PMOS cascodes; at ff_hot each PMOS mirror device and its cascode keep
-* about 50 mV above saturation, so this size has little room either way.
-xpcasc ncasc pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=1 $ 20 uA
-xncasc1 ncasc ncasc nc1 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=1 $ same unit as xndsense
-xncasc2 nc1 nc1 vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=1 $ same unit as xndsense
-xnpcasc pcasc ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1 $ 20 uA, same unit as xnbias
-xppcasc pcasc pcasc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=2 ad=4.06 as=4.06 pd=28.58 ps=28.58 m=1 $ sets both PMOS mirror devices about 0.3 V below vdd
+xrdeg tsense ttarget vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=9 $ 10 kohm, widens the linear range so that the drive slews less
+xpsense dsense sense tsense tsense sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=1 $ moderate inversion, about 0.2 V left for the tail at ss_cold
+xptarget dtarget target ttarget ttarget sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=1 $ matches xpsense
+xndsense dsense dsense vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1 $ mirror input, small gates keep its pole far above the crossover
+xndtarget dtarget dtarget vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1 $ matches xndsense
+xnmsense pmir dsense vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1 $ same unit as xndsense
+xpdmir pmir pmir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=1 $ PMOS mirror lets the drive rise to near vdd
+xpmup drive pmir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=3 mult=3 $ three times the pair current, 60 uA to slew the drive
+xnmdown drive dtarget vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3 mult=3 $ matches xpmup
 
 * Loop compensation
 * Part of the drive capacitance returns to vdd, so that the supply ramp lifts the drive to the
 * follower's threshold and vref starts to rise with the supply instead of after a slew.
-xcdrive czero vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5.1 pF, dominant pole, crossover near 3.5 MHz
+xcdrive czero vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44 $ 4.0 pF, dominant pole, crossover near 3.4 MHz
 xrzero drive czero vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=5 $ 6 kohm, zero near the follower's pole on the vref load
-xcdup drive vdd sky130_fd_pr__cap_mim_m3_1 w=29 l=29 $ 1.8 pF, a quarter of the drive capacitance, so the ramp lifts the drive by about 0.4 V
+xcdup drive vdd sky130_fd_pr__cap_mim_m3_1 w=26 l=26 $ 1.4 pF, a quarter of the drive capacitance, so the ramp lifts the drive by about 0.4 V
 
 * Output
 * The follower sources the start-up charge and the canceller's reset pulses; a fixed sink takes

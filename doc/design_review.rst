@@ -217,16 +217,20 @@ fix; where that bench is not built yet, the row says so and the item stands in `
      - The TIA's common-mode pair and vref_gen's error pair sat in triode at ff_hot, and vref left
        its window at three crossed corners
      - minor at the locked corners
-     - TIA common-mode diodes and copies widened; vref_gen's pair widened and its mirrors
-       cascoded, so vref follows its target within 1.4 mV. At ss_cold_plow, ss_hot_1v98 and
-       ff_cold_phigh the target itself lies outside the window (0.381, 0.506, 0.512 V), which
-       needs a reference that neither supply nor poly moves; listed as ``crossed_vref``
+     - TIA common-mode diodes and copies widened (kept). vref_gen's pair widened and its mirrors
+       cascoded met the headroom but moved the whole circuit's operating point into its false
+       state, so the former vref_gen is kept and its headroom stands in ``signoff/pending``
+       (``vref_gen_headroom``). At ss_cold_plow, ss_hot_1v98 and ff_cold_phigh the target itself
+       lies outside the window (0.381, 0.506, 0.512 V), which needs a reference that neither
+       supply nor poly moves (``crossed_vref``)
      - ``tia`` prints ``headroom_mv`` at every corner (at least 50 mV); ``make crossed-corners``
        for tia and startup (``doc/crossed_corners.rst``)
    * - 27
      - CI's cost left no room for the model and a smaller machine
      - blocks landing on a 2-core machine
-     - ``.option klu`` in every transient deck and in the decks that the command benches write;
-       ``noise`` keeps the default solver
+     - ``.option klu`` in every transient deck and in the decks that the command benches write,
+       each command-bench run taking its operating point with the default solver first;
+       ``noise`` keeps the default solver, and so does ``closed_loop``, whose operating point at
+       ss_cold fell into the false state with KLU (``signoff/pending``)
      - ``doc/ci_time.rst`` (KLU against Sparse at tt, and each bench's CPU time in the final CI
        run)

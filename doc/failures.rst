@@ -474,20 +474,24 @@ Code map on the first drawing's resistance
    the RC reduction.
 
 vref error amplifier in triode
-   At ff_hot vref_gen's error pair had Vsd 0.35 V against a Vdsat of 0.42 V, because its W/L = 1
-   NMOS loads needed 0.86 V of gate. Its lvt mirrors also differed by 2.8 to 5% between their
-   drain voltages, which with a loop gain of about 25 left vref 12.5 mV low at ss_cold and 8.4 mV
-   high at ff_hot. The pair is now 20/1, the loads 16/2, and both mirrors are cascoded from their
-   own bias diodes; the loop gain is 360 to 570 and vref lies within 1.4 mV of its target at every
-   corner. The wider pair and the cascode nodes cut the loop's margin to 43 to 57 degrees; about
-   15 kohm of degeneration and 5.1 plus 1.8 pF on the drive bring it to 64 to 74 degrees.
+   At ff_hot vref_gen's error pair has Vsd 0.35 V against a Vdsat of 0.42 V, because its W/L = 1
+   NMOS loads need 0.86 V of gate, and its lvt mirrors differ by 2.8 to 5% between their drain
+   voltages, which with a loop gain of about 25 leaves vref 12.5 mV low at ss_cold and 8.4 mV high
+   at ff_hot. A redesign (a 20/1 pair, 16/2 loads, both mirrors cascoded from their own bias
+   diodes, about 15 kohm of degeneration and 5.1 plus 1.8 pF on the drive for 64 to 74 degrees of
+   loop margin) kept every device at least 51.7 mV over Vdsat at the three corners and vref within
+   1.4 mV of its target, and startup passed at every corner. It was not kept: with it the operating
+   point of rf landed in the false state at every corner (vref 0.027 to 0.079 V, the target divider
+   near the supply) and closed_loop at ss_cold too, and nodesets on the target and the drive did not
+   steer it out. The former vref_gen is back and the miss stands in ``signoff/pending``; the
+   redesign is in the history (e437058 to 9e5cf25).
 
 vref target at the crossed corners
    A target of a quarter of the supply held vref 5 mV inside the 0.40 to 0.50 V window at ss_cold
    and ff_hot, but startup at ff_hot then ended 18 mV above its target inside the last 150 ns, so
-   the mixed target (half supply share, half bias current through poly) was restored. At
-   ss_cold_plow, ss_hot_1v98 and ff_cold_phigh that target itself lies at 0.381, 0.506 and
-   0.512 V, so vref still leaves the window there, now because of the target and not the
+   the mixed target (half supply share, half bias current through poly) was restored. With the
+   cascoded amplifier, at ss_cold_plow, ss_hot_1v98 and ff_cold_phigh that target itself lies at
+   0.381, 0.506 and 0.512 V, so vref leaves the window there because of the target, not only the
    amplifier. Any split between the supply and a poly resistor's current widens the spread at some
    crossing; the window needs a reference that neither moves. The miss is listed in
    ``signoff/pending``.
@@ -502,3 +506,25 @@ Bench figure from ngspice device parameters
    In the tia bench a string comparison in a control-block ``if`` silently took the wrong branch,
    and a failed ``@device`` lookup keeps the variable's old value. Every margin is preset to -1
    and read in a loop of its own per device type, so a missing device stops the run.
+
+KLU's operating points
+   With KLU alone the fit run of cancel at tt started in the false state (vref 0.043 V and 0.30 A
+   from the supply, lo_gen's and the decoders' gates near half supply), which the time-zero check
+   caught; nodesets on the bias nodes only moved it to another corner. Each command-bench run now
+   takes its operating point with the default solver first and hands every node of lo_gen and the
+   canceller to its KLU run as a nodeset. On the redrawn canceller closed_loop with KLU found the
+   false state at ss_cold (vref 0.030 V) where the default solver finds 0.425 V, so that deck keeps
+   the default solver (``signoff/pending``).
+
+Bypass in the code map
+   codemap's decks ran with ngspice's bypass, which skips the evaluation of devices whose terminals
+   barely moved. On the final drawing at tt, with KLU, it read 2.98 degrees of rotation with bypass
+   and 1.18 without, and on the first drawing 1.89 with Sparse and 2.62 with KLU: the code vectors
+   are small differences of large waveforms, and the skipped evaluations bias them. The command
+   benches now run without bypass, about a third slower.
+
+Transmitter lead parameter
+   ``signoff sim --at tx_lead=15`` was refused because the deck "never uses {tx_lead}": the
+   parameter stood only inside a behavioural source's expression. It is now written as
+   ``{tx_lead*pi/180}``.
+

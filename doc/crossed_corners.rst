@@ -172,7 +172,10 @@ The ``tia`` and ``startup`` figures come from a later run on commit 1cbcdc6, whi
 mirrors of the ``vref_gen`` error amplifier and widens the ``tia`` common-mode diodes (circuit D
 below). It was made with ``make crossed-corners CROSSED_BENCHES="tia startup"``. ``tia`` simulates
 the ``vref_gen`` and ``tia`` schematics, and ``startup`` simulates the whole circuit with the
-canceller's reduced extraction and the other blocks as schematics.
+canceller's reduced extraction and the other blocks as schematics. The cascoded ``vref_gen`` of
+that commit was not kept, because it moved the whole circuit's operating point into its false state
+(``doc/failures.rst``); the later tree has the former ``vref_gen`` and the wider ``tia`` diodes, and
+its crossed corners were not run again.
 
 Every other figure comes from the schematics (``--schematic``), from one run of
 ``make crossed-corners`` and, for ``cancel`` at tt_phigh and tt_plow, from a repeat of those two

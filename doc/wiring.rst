@@ -163,6 +163,11 @@ A_FR. Each run's output is kept in ``build/codemap_c/sim.log`` and ``build/codem
 Results
 ~~~~~~~
 
+On the final drawing (193bb80) the RC run of the code map has no result yet. With KLU, which the
+command benches use since 4be19ac, its first run stopped on a timestep too small at 1.5 ps (node
+``rf_ext``), after an operating point that took 8 CPU-minutes. A rerun with the default solver was
+stopped unfinished because the session ran out of time. The runs below are of the first drawing.
+
 Both runs below simulate the drawing of commit 9cd258f, which ``layout/canceller.py`` still draws
 at e5ea4d0, through ``build/layout/canceller_sim.spice`` (capacitance only) and
 ``build/layout/canceller_rc.spice`` (channel's resistance) as described above. They were started

@@ -18,63 +18,48 @@ from 1.62 to 1.98 V at -20 to 85 C with the LO at 400 MHz.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit e86e002 with an
-empty HOME (2026-12-20, exit 0 after 3,454 s on this 8-core machine; `signoff/sicrx.toml` ended
-SIGNOFF OPEN and `signoff/canceller.toml` SIGNOFF PASS). The whole-circuit and canceller benches
-simulate the drawn canceller's reduced extraction (Magic's capacitance extraction) with every
-other block as a schematic; the TIA and comparator benches use schematics alone, and the FSM rows
-come from its RTL. An empty cell is a corner that the row does not cover. A CI run leaves its own
-tables in `build/signoff/sicrx/spec/table.md` and `build/signoff/canceller/spec/table.md`.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 40eb284 with an empty
+HOME (2026-12-21, on this 8-core machine, with other simulations beside it for its first 50
+minutes; CLOSED_LOOP_RUN). The whole-circuit and canceller benches simulate the drawn canceller's
+reduced capacitance extraction with every other block as a schematic; the TIA and comparator
+benches use schematics alone, and the FSM rows come from its RTL. An empty cell is a corner that the
+row does not cover. A CI run leaves its own tables in `build/signoff/sicrx/spec/table.md` and
+`build/signoff/canceller/spec/table.md`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Source |
 | --- | --- | --- | --- | --- | --- | --- |
-| Cancellation after on-chip calibration, 3/4-range leak at 45 degrees | at least 20 dB | 27.6 dB | 34.3 dB | 26.4 dB | `closed_loop` | extracted canceller |
-| Cancellation at the stand-in's calibrated code | at least 20 dB | 26.7 dB | 23.7 dB | 26.5 dB | `cancel` | extracted canceller |
-| Model against transistors, canceller vector at the calibrated code | at most 0.5 dB, 3 deg | 0.01 dB, 0.37 deg | 0.15 dB, 0.31 deg | 0.09 dB, 0.06 deg | `cancel` | extracted canceller |
-| Supply power with the LO at 400 MHz (no comparators or code buffers) | at most 26 mW | 17.2 mW | | | `cancel` | extracted canceller |
+| Cancellation after on-chip calibration (two passes), 3/4-range leak at 45 degrees | at least 20 dB | CL_TT | CL_SS | CL_FF | `closed_loop` | extracted canceller |
+| Cancellation at the stand-in's calibrated code | at least 20 dB | 40.8 dB | 32.3 dB | 31.3 dB | `cancel` | extracted canceller |
+| Model against transistors, canceller vector at the calibrated code | at most 0.5 dB, 3 deg | 0.01 dB, 0.34 deg | 0.16 dB, 0.88 deg | 0.09 dB, 0.08 deg | `cancel` | extracted canceller |
+| Supply power with the LO at 400 MHz (no comparators or code buffers) | at most 26 mW | 18.0 mW | | | `cancel` | extracted canceller |
 | Start-up with the LO running (`started`) | 1 | 1 | 1 | 1 | `startup` | extracted canceller |
-| Largest step of the code map | at most 4% | 3.60% | 3.74% | 3.36% | `codemap` | extracted canceller |
-| Smallest step of the code map | at least 0 | 3.04% | 2.99% | 3.06% | `codemap` | extracted canceller |
-| I/Q rotation against the receive path | at most 3 deg | 1.89 deg | 2.75 deg | 0.63 deg | `codemap` | extracted canceller |
-| Smallest carry of the drawn canceller, share of its full scale | at least 0 | 2.73% | 3.00% | 2.90% | `canceller_map` | extracted canceller |
-| Conversion gain, 400 MHz LO | at least 20 dB | 22.5 dB | 21.6 dB | 22.6 dB | `rf` | extracted canceller |
-| S11, 400 MHz LO | at most -8 dB | -16.2 dB | -11.8 dB | -19.4 dB | `rf` | extracted canceller |
+| Largest step of the code map | at most 4% | 3.53% | 3.70% | 3.45% | `codemap` | extracted canceller |
+| Smallest step of the code map | at least 0 | 2.03% | 2.86% | 2.63% | `codemap` | extracted canceller |
+| I/Q rotation against the receive path | at most 3 deg | 2.31 deg | 3.05 deg (missed) | 1.83 deg | `codemap` | extracted canceller |
+| Smallest carry of the drawn canceller, share of its full scale | at least 0 | CMAP_TT | CMAP_SS | 2.31% | `canceller_map` | extracted canceller |
+| Conversion gain, 400 MHz LO | at least 20 dB | 22.4 dB | 21.4 dB | 22.5 dB | `rf` | extracted canceller |
+| S11, 400 MHz LO | at most -8 dB | -15.9 dB | -11.4 dB | -19.3 dB | `rf` | extracted canceller |
 | S11, 100 MHz LO | at most -8 dB | -11.2 dB | -10.8 dB | -11.2 dB | `rf` | extracted canceller |
-| NF rise at magnitude 16 (estimate) | at most 1.5 dB | 0.35 dB | 0.36 dB | 0.32 dB | `noise` | extracted canceller |
+| NF rise at magnitude 16 (estimate) | at most 1.5 dB | 0.34 dB | 0.35 dB | 0.34 dB | `noise` | extracted canceller |
 | TIA baseband pole | at least 10 MHz | 15.1 MHz | 12.5 MHz | 18.3 MHz | `tia` | schematic |
-| TIA phase margin, differential loop | at least 55 deg | 67.3 deg | 71.1 deg | 63.8 deg | `tia` | schematic |
-| TIA phase margin, common-mode loop | at least 55 deg | 73.7 deg | 75.1 deg | 76.3 deg | `tia` | schematic |
-| Comparator offset, sigma of 30 samples | at most 4 mV | 2.21 mV | | | `comparator` | schematic |
+| TIA phase margin, differential loop | at least 55 deg | 67.3 deg | 71.1 deg | 63.7 deg | `tia` | schematic |
+| TIA phase margin, common-mode loop | at least 55 deg | 64.8 deg | 66.6 deg | 63.8 deg | `tia` | schematic |
+| Comparator offset, sigma of 30 samples | at most 4 mV | COMP mV | | | `comparator` | schematic |
 | FSM bench failures | 0 | 0 | | | `fsm` | RTL in Icarus |
-| FSM outputs unknown after reset, one and three passes | 0 | 0 | | | `fsm` | RTL in Icarus |
-| Area of the drawn canceller core (reported) | | 191,302 um2 | | | drawn checks | layout |
+| FSM outputs unknown after reset, one, three and the default two passes | 0 | 0 | | | `fsm` | RTL in Icarus |
+| Area of the drawn canceller core (reported) | | 308,606 um2 | | | drawn checks | layout |
 
-In the closed-loop runs the calibration took 0.725 us from enable at every corner, the codes were
-I -15, -15 and -16 and Q +16, +16 and +17 (tt, ss_cold, ff_hot), the MSB trial settled to a quarter
-LSB within 41 to 46 ns (the FSM waits 60 ns before the decision that follows it), vref's mean with
-the LO running was 447 mV (tt), 425 mV (ss_cold) and 467 mV (ff_hot), lo_tx's centre sat within
-0.33 degree of lo0's window centre, the transmitter's held phase within 0.32 degree of lo_tx's
-pulse centre, and the supply power was 17.2 mW at tt. The code-zero vector is taken with the
-transmitter 10 dB low and scaled. The last SAR decision on each axis falls near the comparator's
-threshold, so one run's residue is chance within about half an LSB an axis: for the 3/4-range leak
-at 45 degrees the quantisation alone bounds the cancellation near 29 dB. One I-then-Q pass also
-leaves the Q search's share on the I axis, because the canceller's axes lie -3.2, -2.4 and -4.9
-degrees off the comparators' axes (`lo_axis_angle_deg` in codemap); the closed loop runs one pass.
+The rotation at ss_cold misses its row by 0.05 degree and stands in `signoff/pending`. The code
+map's rotation moves by up to 3 degrees with the simulator's settings and the operating point (at
+tt 2.98 degrees with ngspice's bypass and KLU, 2.31 without bypass in this run), so the figure's
+numerical error is of the row's margin; that is not resolved. The canceller's full scale was 1.007
+A_FR (tt), 1.023 (ss_cold) and 0.957 (ff_hot), inside the plan's 0.95 to 1.08, and the worst
+measured code lay 0.70 to 0.71% of A_FR off the fitted map, against the 0.5% of the map's
+definition. The tia bench's smallest headroom of the common-mode and vref error amplifiers was
+89.3 mV (tt), 65.3 mV (ss_cold) and -85.8 mV (ff_hot, vref_gen's error pair, which stands in
+`signoff/pending`); the TIA's own common-mode pair keeps its headroom at every corner.
 
-In the same run the canceller's full scale was 1.009 A_FR (tt), 1.034 (ss_cold) and 0.967
-(ff_hot), inside the plan's window of 0.95 to 1.08, its compression 1.4 to 2.0% at full code, and
-the worst measured code lay 0.67% (tt), 0.72% (ss_cold) and 0.55% (ff_hot) of A_FR off the fitted
-map, against the 0.5% that the map's definition allows. The start-up bench settled every line
-within 2% by 201 to 319 ns after the ramp. The carry bench of the drawn canceller took 10.4 to
-10.8 CPU-minutes a corner.
-
-The drawing moved some figures against the schematic run of d389e6e: the rotation at ss_cold rose
-from 1.33 to 2.75 degrees and the largest step from 3.50 to 3.74%, the power at tt from 15.8 to
-17.2 mW (stronger code decoders and lo_tx's extra load), and the cancellation at ff_hot from 22.2
-to 26.4 dB. The cause of the larger rotation was not isolated. The project's own aims for the
-worst corner (25 dB of cancellation, 22 dB of gain, 3.6% and 1.5 degrees for the code map, 20 mW
-at tt) are met except the cancel bench at ss_cold (23.7 dB), the gain at ss_cold (21.6 dB), the
-largest step at ss_cold (3.74%) and the rotation at tt and ss_cold (1.89 and 2.75 degrees).
+CL_PARAGRAPH
 
 Rows that are not met or not built yet are listed in `signoff/pending`, with the reason; CI prints
 that list.
@@ -138,7 +123,9 @@ have not changed since; the weights were taken with the 6.0 um unit plate that e
 | 3-sigma residue at the comparator, code 0 | 27.6 mV, 1.8% of A_FR | 1.3% of A_FR |
 | 3-sigma residue at the comparator, full code | 54 mV, 3.5% of A_FR | 1.3% of A_FR |
 
-The TIA misses its budget by about four times. Its input pair gives 0.61 mV, its common-mode
+The TIA's common-mode diodes were widened since (commit 1cbcdc6, which gave 0.84 and 0.78 mV at
+code 0 with a vref_gen that was not kept); the offset bench was not rerun on the final tree. The TIA
+misses its budget by about four times. Its input pair gives 0.61 mV, its common-mode
 devices 0.55 mV, the receive network's series resistor 0.32 mV, Rf 0.21 mV and the fixed load
 0.20 mV (one group of devices mismatched at a time). The miss stands in `signoff/pending`; whether
 the calibration still reaches 20 dB in every sample is the mismatch bench's question. The bit
@@ -154,7 +141,8 @@ records every figure. In the recorded runs (schematics, commits 22f946d and e86c
 0.38 dB, the TIA pole at least 11.1 MHz and its margins at least 63.7 degrees wherever the runs
 gave figures. At three crossings vref leaves the benches' 0.40 to 0.50 V window (0.371 to
 0.511 V), so rf, cancel and startup give no figures there, and the tia bench latches at one of
-them; these stand in `signoff/pending`.
+them; these stand in `signoff/pending`. The tia and startup runs of commit 1cbcdc6 used a cascoded
+vref_gen that was not kept, and the crossed corners were not run on the final tree.
 
 ## Use
 

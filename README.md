@@ -36,7 +36,7 @@ row does not cover. A CI run leaves its own tables in `build/signoff/sicrx/spec/
 | Largest step of the code map | at most 4% | 3.53% | 3.70% | 3.45% | `codemap` | extracted canceller |
 | Smallest step of the code map | at least 0 | 2.03% | 2.86% | 2.63% | `codemap` | extracted canceller |
 | I/Q rotation against the receive path | at most 3 deg | 2.31 deg | 3.05 deg (missed) | 1.83 deg | `codemap` | extracted canceller |
-| Smallest carry of the drawn canceller, share of its full scale | at least 0 | CMAP_TT | CMAP_SS | 2.31% | `canceller_map` | extracted canceller |
+| Smallest carry of the drawn canceller, share of its full scale | at least 0 | 2.48% | 2.78% | 2.31% | `canceller_map` | extracted canceller |
 | Conversion gain, 400 MHz LO | at least 20 dB | 22.4 dB | 21.4 dB | 22.5 dB | `rf` | extracted canceller |
 | S11, 400 MHz LO | at most -8 dB | -15.9 dB | -11.4 dB | -19.3 dB | `rf` | extracted canceller |
 | S11, 100 MHz LO | at most -8 dB | -11.2 dB | -10.8 dB | -11.2 dB | `rf` | extracted canceller |
@@ -153,7 +153,7 @@ NumPy, pytest and the KLayout module (`klayout`). Only a run of `signoff run` wh
 `signoff/pending` are open.
 
 Draw and extract the canceller, then run the closed-loop calibration at the typical corner and
-print its figures (about 40 minutes of one core):
+print its figures (about 80 minutes of one core with two passes and the default solver):
 
     make fsm layout closed-loop
 

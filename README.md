@@ -20,7 +20,10 @@ from 1.62 to 1.98 V at -20 to 85 C with the LO at 400 MHz.
 
 Every figure below comes from one run of `.ci/run` on a clean clone of commit 40eb284 with an empty
 HOME (2026-12-21, on this 8-core machine, with other simulations beside it for its first 50
-minutes; CLOSED_LOOP_RUN). The whole-circuit and canceller benches simulate the drawn canceller's
+minutes). It ran 80.5 minutes. `signoff/canceller.toml` ended SIGNOFF PASS, and
+`signoff/sicrx.toml` ended SIGNOFF FAIL on one row that the pending list did not yet hold, the
+rotation at ss_cold below; the pending list of the commits after it lists that row, so the same
+figures end SIGNOFF OPEN there. Those later commits change only the pending list and documents. The whole-circuit and canceller benches simulate the drawn canceller's
 reduced capacitance extraction with every other block as a schematic; the TIA and comparator
 benches use schematics alone, and the FSM rows come from its RTL. An empty cell is a corner that the
 row does not cover. A CI run leaves its own tables in `build/signoff/sicrx/spec/table.md` and
@@ -28,7 +31,7 @@ row does not cover. A CI run leaves its own tables in `build/signoff/sicrx/spec/
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Source |
 | --- | --- | --- | --- | --- | --- | --- |
-| Cancellation after on-chip calibration (two passes), 3/4-range leak at 45 degrees | at least 20 dB | CL_TT | CL_SS | CL_FF | `closed_loop` | extracted canceller |
+| Cancellation after on-chip calibration (two passes), 3/4-range leak at 45 degrees | at least 20 dB | 38.3 dB | 32.9 dB | 32.4 dB | `closed_loop` | extracted canceller |
 | Cancellation at the stand-in's calibrated code | at least 20 dB | 40.8 dB | 32.3 dB | 31.3 dB | `cancel` | extracted canceller |
 | Model against transistors, canceller vector at the calibrated code | at most 0.5 dB, 3 deg | 0.01 dB, 0.34 deg | 0.16 dB, 0.88 deg | 0.09 dB, 0.08 deg | `cancel` | extracted canceller |
 | Supply power with the LO at 400 MHz (no comparators or code buffers) | at most 26 mW | 18.0 mW | | | `cancel` | extracted canceller |
@@ -44,7 +47,7 @@ row does not cover. A CI run leaves its own tables in `build/signoff/sicrx/spec/
 | TIA baseband pole | at least 10 MHz | 15.1 MHz | 12.5 MHz | 18.3 MHz | `tia` | schematic |
 | TIA phase margin, differential loop | at least 55 deg | 67.3 deg | 71.1 deg | 63.7 deg | `tia` | schematic |
 | TIA phase margin, common-mode loop | at least 55 deg | 64.8 deg | 66.6 deg | 63.8 deg | `tia` | schematic |
-| Comparator offset, sigma of 30 samples | at most 4 mV | COMP mV | | | `comparator` | schematic |
+| Comparator offset, sigma of 30 samples | at most 4 mV | 2.21 mV | | | `comparator` | schematic |
 | FSM bench failures | 0 | 0 | | | `fsm` | RTL in Icarus |
 | FSM outputs unknown after reset, one, three and the default two passes | 0 | 0 | | | `fsm` | RTL in Icarus |
 | Area of the drawn canceller core (reported) | | 308,606 um2 | | | drawn checks | layout |
@@ -59,7 +62,12 @@ definition. The tia bench's smallest headroom of the common-mode and vref error 
 89.3 mV (tt), 65.3 mV (ss_cold) and -85.8 mV (ff_hot, vref_gen's error pair, which stands in
 `signoff/pending`); the TIA's own common-mode pair keeps its headroom at every corner.
 
-CL_PARAGRAPH
+In the closed-loop runs the FSM made its default two passes and took 1.425 us from enable at every
+corner, the codes were I -16, -15 and -17 and Q +16, +16 and +17 (tt, ss_cold, ff_hot), the MSB
+trial settled to a quarter LSB within 42 to 46 ns, lo_tx's centre sat within 0.34 degree of lo0's
+window centre, and the supply power was 18.0 mW at tt. The code-zero vector is taken with the
+transmitter 10 dB low and scaled. With the transmitter 15 degrees ahead of lo_tx's centre, two
+passes reached 27.0 dB at tt on the first drawing (`make closed-loop-phase15`, `doc/ci_time.rst`).
 
 Rows that are not met or not built yet are listed in `signoff/pending`, with the reason; CI prints
 that list.

@@ -22,8 +22,9 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit 40
 HOME (2026-12-21, on this 8-core machine, with other simulations beside it for its first 50
 minutes). It ran 80.5 minutes. `signoff/canceller.toml` ended SIGNOFF PASS, and
 `signoff/sicrx.toml` ended SIGNOFF FAIL on one row that the pending list did not yet hold, the
-rotation at ss_cold below; the pending list of the commits after it lists that row, so the same
-figures end SIGNOFF OPEN there. Those later commits change only the pending list and documents. The whole-circuit and canceller benches simulate the drawn canceller's
+rotation at ss_cold below. The commits after it list that row in the pending list, with which the
+same figures would end SIGNOFF OPEN; they change only the pending list and documents, and no CI run
+was made on them. The whole-circuit and canceller benches simulate the drawn canceller's
 reduced capacitance extraction with every other block as a schematic; the TIA and comparator
 benches use schematics alone, and the FSM rows come from its RTL. An empty cell is a corner that the
 row does not cover. A CI run leaves its own tables in `build/signoff/sicrx/spec/table.md` and

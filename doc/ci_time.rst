@@ -237,3 +237,15 @@ two-pass closed loop at tt reached 26.97 dB with I -17 and Q +16 in 1.425 us, wh
 beside it reached 39.99 dB (I -16, Q +16). Both ran on the two-pass and KLU commits of this cut with
 the first drawing of the canceller (9cd258f's), before the redraw; the one-pass run of the fourth
 review ended at 11.4 dB in the same case.
+
+CI run of 40eb284
+-----------------
+
+``.ci/run`` on a clean clone of 40eb284 with an empty HOME took 80.5 minutes (394 CPU-minutes) on the
+8-core machine, with other simulations beside it for its first 50 minutes. The sign-off of
+``signoff/sicrx.toml`` took 79 minutes, and the three ``closed_loop`` corners set that length: each
+ran 76 to 79 minutes on the default solver with two passes (1.91 us), against 30 CPU-minutes in the
+budget. The other benches took, in CPU-minutes a corner: ``cancel`` 14.6 to 15.6, ``codemap`` 19.0
+to 19.9 (without bypass) and ``canceller_map`` 7.9 to 8.3. The run is over the 60 minutes that CI
+aims at, and ``bench_cpu_budgets`` in ``signoff/pending`` holds it; ``closed_loop`` keeps the
+default solver because KLU found the false operating point at ss_cold (``closed_loop_solver``).

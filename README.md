@@ -22,7 +22,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit 40
 HOME (2026-12-21, on this 8-core machine, with other simulations beside it for its first 50
 minutes). It ran 80.5 minutes. `signoff/canceller.toml` ended SIGNOFF PASS, and
 `signoff/sicrx.toml` ended SIGNOFF FAIL on one row that the pending list did not yet hold, the
-rotation at ss_cold below. The commits after it list that row in the pending list, with which the
+rotation at ss_cold below, so the run exited 1. The commits after it list that row in the pending list, with which the
 same figures would end SIGNOFF OPEN; they change only the pending list and documents, and no CI run
 was made on them. The whole-circuit and canceller benches simulate the drawn canceller's
 reduced capacitance extraction with every other block as a schematic; the TIA and comparator
@@ -61,7 +61,8 @@ A_FR (tt), 1.023 (ss_cold) and 0.957 (ff_hot), inside the plan's 0.95 to 1.08, a
 measured code lay 0.70 to 0.71% of A_FR off the fitted map, against the 0.5% of the map's
 definition. The tia bench's smallest headroom of the common-mode and vref error amplifiers was
 89.3 mV (tt), 65.3 mV (ss_cold) and -85.8 mV (ff_hot, vref_gen's error pair, which stands in
-`signoff/pending`); the TIA's own common-mode pair keeps its headroom at every corner.
+`signoff/pending`). The TIA's own common-mode pair sat 0.1 V into saturation at ff_hot in a tia run
+of 1cbcdc6, whose TIA the final tree keeps; this run's figure does not separate it.
 
 In the closed-loop runs the FSM made its default two passes and took 1.425 us from enable at every
 corner, the codes were I -16, -15 and -17 and Q +16, +16 and +17 (tt, ss_cold, ff_hot), the MSB

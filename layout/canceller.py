@@ -477,9 +477,11 @@ def draw_bank():
         if net in BANK_PORTS:
             continue
         hwire(cell, M2, min(xs), max(xs), y, 0.32)
+    shared = {}         # net -> y of its track and x of every column on it
     for net in BANK_PORTS:
         y = above_y[net] if net in above_y else below_y[net]
         xs = [x for (n, u), v in segments.items() if n == net for x in v]
+        shared[net] = (y, xs)
         hwire(cell, M2, min(xs), max(xs), y, TRACK[net][0])
 
     # port risers on met3 right of the row, the widest nearest it
@@ -491,7 +493,7 @@ def draw_bank():
     RISERS["cbank"] = {}
     for net in BANK_PORTS:
         half = RISER[net] / 2
-        y = above_y[net] if net in above_y else below_y[net]
+        y = shared[net][0]
         box(cell, M3, port_x[net] - half, y - max(TRACK[net][0], TRACK[net][2]) / 2, port_x[net] + half, top_edge)
         pin(cell, M3, net, port_x[net] - half, top_edge - 0.6, port_x[net] + half, top_edge)
         RISERS["cbank"][net] = (port_x[net] - half, port_x[net] + half)
@@ -539,12 +541,10 @@ def draw_bank():
     # met4 straps over the shared tracks, stacked down to them between the top plate drops,
     # and joined to their risers
     first = min(x for v in segments.values() for x in v)
-    last = max(x for v in segments.values() for x in v)
     for net in BANK_PORTS:
-        y = above_y[net] if net in above_y else below_y[net]
+        y, xs = shared[net]
         m2, _, m4 = TRACK[net]
         half = RISER[net] / 2
-        xs = [x for (n, u), v in segments.items() if n == net for x in v]
         if not m4:
             box(cell, M2, max(xs), y - m2 / 2, port_x[net] + half, y + m2 / 2)
             via_array(cell, via2, port_x[net] - half, y - m2 / 2, port_x[net] + half, y + m2 / 2, 0.5, 0.2)

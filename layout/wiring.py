@@ -20,10 +20,10 @@ BUDGETS = {
 }
 LO_NETS = ["lo0", "lo1", "lo2", "lo3"]
 SUMMING_NETS = ["vg_ip", "vg_in", "vg_qp", "vg_qn"]
+CS_NETS = ["cs0", "cs1", "cs2", "cs3"]
 BANKS = ["xbia", "xbqa", "xbib", "xbqb"]
 # conductance that ties the fingers of one switch, or one bank's switches, together
 TIE = 1e6
-CS_NETS = ["cs0", "cs1", "cs2", "cs3"]
 
 # LO drive: a 50 ps ramp at the pin through 15 ohm
 RAMP = 50e-12
@@ -232,10 +232,6 @@ def delays(netlist, net, source, targets):
     return {node: crossing[k + 1] - crossing[0] for k, node in enumerate(targets)}
 
 
-def is_gate(netlist, node):
-    return any(nodes[1] == node for nodes, _ in netlist.mos)
-
-
 def figures(netlist):
     """Worst figure of each net class, with the place that sets it."""
     result = {}
@@ -271,8 +267,7 @@ def figures(netlist):
     rx = [node for nodes in netlist.res_devices for node in nodes if net_of(node) == "xs"]
     if len(rx) != 1:
         raise WiringError(f"expected one resistor terminal on xs, found {len(rx)}")
-    samplers = {name: nodes for name, nodes in switches(netlist, "xs").items()}
-    result["xs_ohm"] = worst(wiring_resistances(netlist, "xs", rx[0], samplers))
+    result["xs_ohm"] = worst(wiring_resistances(netlist, "xs", rx[0], switches(netlist, "xs")))
 
     # summing nodes, from their pins to each bank's select switches
     found = {}
@@ -312,25 +307,24 @@ def wiring_resistances(netlist, net, source, targets):
     Returns the wiring figure and, for the report, the total with the contacts."""
     total = resistances(netlist, net, source, targets)
     terminals = set().union(*targets.values())
-    if not isinstance(source, str) and set(source) <= set(diffusion_nodes(netlist, net)):
+    source_is_switch = not isinstance(source, str) and set(source) <= set(diffusion_nodes(netlist, net))
+    if source_is_switch:
         terminals |= set(source)
     rest = [node for node in netlist.nodes_of(net) if node not in terminals]
     if not rest:
         raise WiringError(f"net {net} has no wiring between its terminals")
     own = resistances(netlist, net, rest, targets)
     own_source = 0.0
-    if not isinstance(source, str) and set(source) <= set(diffusion_nodes(netlist, net)):
+    if source_is_switch:
         own_source = resistances(netlist, net, rest, {"source": set(source)})["source"]
     return {name: (max(0.0, total[name] - own[name] - own_source), total[name]) for name in targets}
 
 
 def worst(found):
-    """The largest figure, with its place; a value may be a (wiring, total) pair."""
-    wiring = {name: value[0] if isinstance(value, tuple) else value for name, value in found.items()}
-    name = max(wiring, key=wiring.get)
-    if isinstance(found[name], tuple):
-        return wiring[name], f"{name} ({found[name][1]:.2f} ohm with the switches' own contacts)"
-    return wiring[name], name
+    """The largest wiring figure of (wiring, total) pairs, with its place and the total."""
+    name = max(found, key=lambda key: found[key][0])
+    wiring, total = found[name]
+    return wiring, f"{name} ({total:.2f} ohm with the switches' own contacts)"
 
 
 def switches(netlist, net):

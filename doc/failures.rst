@@ -409,6 +409,10 @@ TIA offset over its budget
 Fifth cut: the canceller's wiring
 ---------------------------------
 
+The figures below come from ``layout/wiring.py``, Magic's extractions and ``signoff sim`` runs
+with the extracted canceller. The wide channel without the switch cluster is commit a704770, the
+cluster e195c9b, and the final drawing 193bb80; the bypass comparison ran on 04fa617.
+
 Channel on thin met2
    The first drawing ran every channel net on met2 0.4 um wide along the 789 um core. An RC
    extraction of it, read by ``layout/wiring.py``, gives 92 ps from lo3's pin to its sampler's

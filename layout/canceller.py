@@ -279,6 +279,7 @@ PITCH_X, PITCH_Y, CU = 9.0, 9.6, 6.0
 # Drawn plates inside each 6 um site: each unit's top plate carries about 12 fF of wiring, which
 # the plates leave out so that plate and wiring together stay at the schematic's weight
 UNIT, HALF = 5.5, 3.55
+# Cs side: 56 um (6.3 pF) with about 0.4 pF of drawn cs wiring keeps the node at 6.7 pF
 CS_SIDE = 56.0
 
 # Core rows of the array, bottom to top, by weight; the 16 units sit in every row and

@@ -43,7 +43,8 @@ xbqb cs1 cs3 lo2 lo0 lo3 lo1 vg_in vg_ip pq0 pq1 pq2 pq3 pq4 pqh nq0 nq1 nq2 nq3
 .ends canceller
 
 .subckt csampler xs lo cs rst vref vss
-* 60 um puts about 10 ohm in series with Rx
+* 60 um puts about 10 ohm in series with Rx; 24 fingers of 2.5 um keep each finger's poly delay
+* under a picosecond
 xsw xs lo cs vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=24 ad=8.7 as=8.7 pd=77 ps=77
 * Cs 6.3 pF, 6.7 pF with the drawn cs wiring: Rx Cs of about 1.4 windows keeps the exponentially
 * weighted sample near the window centre, as the receive path's average is

@@ -1,6 +1,6 @@
 # sicrx build and test targets
 
-.PHONY: all fsm fsm-bench test closed-loop closed-loop-phase15 signoff layout wiring crossed-corners \
+.PHONY: all fsm fsm-bench test closed-loop closed-loop-phase15 signoff layout wiring lump crossed-corners \
 	codemap-rc clean
 
 all: fsm
@@ -35,6 +35,11 @@ layout:
 wiring:
 	signoff extract layout/extract_rc.toml canceller --to build/extracted_rc --out build/signoff/extract_rc
 	python3 layout/wiring.py build/extracted_rc/canceller.spice
+
+# The channel nets' wire resistance lumped into one arm a terminal, a candidate netlist for every
+# bench (doc/wiring.rst); outside CI, because the closed loop's operating point fails on it
+lump: wiring
+	python3 layout/lump.py build/extracted_rc/canceller.spice build/layout/canceller_lump.spice --nets $(CHANNEL_NETS)
 
 # Crossed corners, outside CI
 CROSSED_CORNERS = ss_cold_plow ss_hot_1v62 ss_hot_1v98 ff_hot_1v62 ff_cold_phigh tt_phigh tt_plow

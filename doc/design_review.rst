@@ -203,8 +203,11 @@ fix; where that bench is not built yet, the row says so and the item stands in `
        at most 4.5 um (``layout/canceller.py``)
      - ``make wiring`` in CI (``layout/wiring.py``, every budget met, ``doc/wiring.rst``);
        ``make codemap-rc`` at tt, recorded in ``doc/wiring.rst``: on the final drawing it still
-       differs from the capacitance-only run by about 2.3 degrees and 5 to 7% of full scale
-       (``codemap_rc_final`` in ``signoff/pending``)
+       differs from the capacitance-only run by about 2.3 degrees and 5 to 7% of full scale, the
+       full scale's share from about 15 ohm in the sampling path that no budget class covers
+       (one class at a time, ``doc/failures.rst``, seventh cut); a lumped netlist that would let
+       every bench see it (``make lump``) is not used yet, because the closed loop's operating
+       point fails on it (``codemap_rc_final`` and ``closed_loop_op`` in ``signoff/pending``)
    * - 25
      - With the transmitter 15 degrees off lo_tx's centre, one pass ended at 11.4 dB; even with no
        error the frame's own 3 to 5 degrees of misalignment leaves one pass near the quantisation

@@ -615,3 +615,77 @@ KLU's first time point at a crossed corner
    nodesets stopped at its initial time point (timestep too small at ``vhalf``, -12.9 kA reported
    through the supply), and the bench printed nothing. The cause was not found, so there is no fix
    yet; the run stands in ``signoff/pending`` (``crossed_false_op``).
+
+Seventh cut: the channel's resistance in every bench
+----------------------------------------------------
+
+Which net class moves the RC code map
+   ``make codemap-rc`` on the final drawing missed its agreement by about 2.3 degrees and 5 to 7%
+   of A_FR. Codemap was run at tt on five reductions of the same RC extraction (commit 47e9d78, a
+   scratch copy without the KLU line, because KLU stops on the RC netlists; ``signoff sim`` with
+   ``-D canceller_netlist``), each keeping the resistors of one class (``layout/reduce.py --keep``);
+   one that keeps none has the capacitance-only netlist's devices and per-net capacitance to the
+   digit. Against the capacitance-only run on the same solver (rotation 1.452 / 1.306 degrees,
+   full scale 1.009 / 1.001 A_FR, I / Q):
+
+   ================  =======================  =========================
+   Resistors kept     Rotation (deg), I / Q    Full scale (A_FR), I / Q
+   ================  =======================  =========================
+   lo0 to lo3         -0.49 / -0.81            -0.000 / -0.004
+   summing nodes      -0.93 / -0.75            -0.009 / -0.003
+   cs0 to cs3         -0.01 / +0.07            -0.039 / -0.038
+   xs and vref        -0.19 / -0.10            -0.018 / -0.019
+   ================  =======================  =========================
+
+   The full scale is lost in the sampling path, which no budget class covered: the cs class runs
+   from the sampling switch to the banks, not to Cs. From each sampling switch to its Cs the
+   extraction gives 9.9 to 11.3 ohm (3.0 of them the switch's own contacts, 3.0 Cs's top plate to
+   the capacitor's terminal and 3.7 to 5.2 the stack and spine), and from Rx to each switch 4.4 to
+   5.4 ohm with the switch's contacts: about 15 ohm in series with a sampling path of 127 ohm.
+   Contacts and plates are part of any drawing, so no redraw brings this under 1% of A_FR.
+
+The rotation's own numerical error
+   The same capacitance-only netlist at tt gives a rotation of 0.648 / 0.508 degrees on KLU (the CI
+   run of 23fef79), 1.452 / 1.306 on the default solver and 0.966 / 0.784 on the default solver with
+   reltol = 2e-4 (51 CPU-minutes against 22); the full scale moves by at most 0.4% between them. At
+   the default tolerance the rotation therefore carries about 0.4 degree of time-step error, more
+   than the 0.3 degree of the agreement, and the sixth cut's finding that KLU and the default solver
+   agree within 0.1 degree (on b663f37) does not hold on this tree. The class runs above resolve
+   the full scale but not the rotation's smaller shares.
+
+A lumped netlist for every bench, not landed
+   ``layout/lump.py`` (``make lump``) turns each channel net of the RC extraction into a star: a hub
+   with the net's capacitance and one resistor to each switch, capacitor or resistor on it, the
+   effective resistance from the pin (or from Cs, or Rx, on nets without a pin) with the switch's
+   contacts, and on the LO phases each gate's drawn delay divided by its gate capacitance. The
+   fingers of a switch stay on one node and merge as before, so it has the capacitance-only
+   netlist's 505 devices and 313 arms. At tt with Rx unchanged its code map read a full scale of
+   0.954 / 0.946 A_FR and a rotation of 1.070 / 0.965 degrees on the default solver, and 0.956 /
+   0.947 A_FR and 1.265 / 0.844 degrees on KLU, where it cost 21.4 CPU-minutes, about 12% over the
+   capacitance-only netlist. With every bench on it and Rx cut from 92 to 77.5 ohm (l = 5.21 to
+   4.17 um), so that the sampling path keeps its 127 ohm with the drawn 15 ohm, ``signoff sim``
+   gave code-map full scales of 1.022, 1.061 and 0.972 A_FR, rotations of 0.16, 1.29 and 1.25
+   degrees and largest steps of 3.42, 3.77 and 3.23% (tt, ss_cold, ff_hot), inside the plan's
+   rotation budget at every corner without a change of Cbb; fit errors of 0.97, 1.14 and 0.98%;
+   cancel 39.5 dB at ff_hot (16.3 CPU-minutes against its 15); gain 22.3 and 21.3 dB and S11
+   -15.7 and -11.3 dB at 400 MHz (tt, ss_cold); canceller_map's smallest carry 2.66% at tt; the
+   closed loop 38.2 dB at ff_hot. It was not landed, because of the closed loop's operating point
+   (below).
+
+The closed loop's operating point on the lumped netlist
+   On the lumped netlist with Rx at 77.5 ohm, ``closed_loop`` at ss_cold began in the false point
+   (vref 0.025 V, ibias 21 mV), which its time-zero check caught after the whole 36-minute run,
+   and a 2 ns run at tt did the same; ff_hot was right. The deck keeps KLU with bypass, and both
+   false runs took ngspice's device gmin stepping after the direct iteration and dynamic gmin
+   stepping failed, the sixth cut's mechanism. Without bypass all three corners found the right
+   point, but without bypass a 40 ns run cost 85 CPU-seconds against 47. Nodesets on ibias, the
+   summing nodes and the code buffers mended ss_cold but not tt; more iterations (``itl1``),
+   ``gminsteps=0`` (source stepping) and ngspice's transient operating point (``optran``) failed
+   at one corner or more; lumping all but the LO phases put all three corners in the false point;
+   and setting ``option bypass=1`` after a pause at 10 ps did not take effect (85.9 CPU-seconds,
+   as without bypass). The deck's operating point therefore depends on the netlist's details, and
+   it held on the capacitance-only netlist only. A deck cannot take its operating point with one
+   setting and run with another, as the command benches do (the default solver first, then every
+   node as a nodeset); that is the fix still to make before the benches move to the lumped
+   netlist (``closed_loop_op`` in ``signoff/pending``). The benches keep the capacitance-only
+   netlist and Rx its 92 ohm.

@@ -79,7 +79,36 @@ Every testbench simulates the drawn canceller through Magic's capacitance extrac
 each net on one node, so no testbench sees the resistance of a wire. ``make codemap-rc`` shows what
 the channel's wire resistance does to the code map. It runs ``codemap`` at tt twice, once on the
 capacitance-only netlist that the sign-off simulates and once on an RC netlist of the same drawing,
-and prints the figures of both runs side by side.
+and prints the figures of both runs side by side. On the final drawing the RC run moved the full
+scale by 5 to 7% of A_FR with every wiring figure inside its budget: about 15 ohm of contacts,
+plate and stack lie in the sampling path from Rx through each sampling switch to its Cs, which no
+budget class covers (``doc/failures.rst``, seventh cut, gives a run for each class).
+
+A lumped netlist
+~~~~~~~~~~~~~~~~
+
+``layout/lump.py`` (``make lump``, outside CI) reads the RC extraction and turns each channel net
+into a star: a hub that carries the net's capacitance, and one resistor (an arm) from the hub to
+each switch, capacitor or resistor on the net. The fingers of one switch share their arm's node,
+so they merge into one device as in the capacitance-only netlist, and every other net becomes one
+node. An arm is the effective resistance of the extracted network from the net's root to that
+terminal, with the switch's own contacts, because they add to its on-resistance as the wire does;
+the root is the pin, or on a net without a pin its capacitor (Cs) or resistor (Rx). On the LO
+phases the wire matters by its delay, so each gate's arm is the delay that ``layout/wiring.py``
+computes from the pin to the switch's latest finger, divided by the switch's gate capacitance.
+The star keeps each terminal's resistance to its root but not the share of a path that two
+terminals have in common.
+
+On the final drawing the lumped netlist has the capacitance-only netlist's 505 devices and 313
+arms: 4.4 to 5.4 ohm from Rx to the sampling switches, 9.9 to 11.3 ohm from each sampling switch
+to its Cs, 6.7 ohm from each reset switch to its Cs, 18 to 157 ohm from Cs to the share switches
+of one weight (the half unit's the largest), 7 to 99 ohm on the summing nodes and 5 to 156 ohm
+on vref, each mostly the switch's own contacts, and 48 ohm to 4.1 kohm on the LO phases. Its code
+map at tt cost 21.4 CPU-minutes on KLU, against 19.1 for the capacitance-only netlist in the CI
+run of 23fef79, and read the full scale that the RC runs read (``doc/failures.rst``, seventh
+cut). It is meant to become the netlist that every bench simulates, with Rx cut to 77.5 ohm, but
+the closed loop's operating point fails on it (``closed_loop_op`` in ``signoff/pending``), so the
+benches keep the capacitance-only netlist.
 
 The RC netlist is made in three steps:
 

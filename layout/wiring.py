@@ -62,7 +62,9 @@ class Netlist:
         self.resistors = []
         self.capacitors = []
         self.mos = []
+        self.models = []
         self.res_devices = []
+        self.other_devices = []
         joined = []
         for line in lines:
             if line.startswith("+") and joined:
@@ -107,8 +109,11 @@ class Netlist:
             if len(nodes) != 4 or "w" not in params:
                 raise WiringError(f"{where}: a transistor needs four nodes and w: {' '.join(fields)!r}")
             self.mos.append((nodes, params))
-        elif RESISTOR.match(model):
-            self.res_devices.append(nodes[:2])
+            self.models.append(model)
+        else:
+            self.other_devices.append((nodes, model))
+            if RESISTOR.match(model):
+                self.res_devices.append(nodes[:2])
 
     def nodes_of(self, net):
         nodes = {node for a, b, _ in self.resistors for node in (a, b) if net_of(node) == net}

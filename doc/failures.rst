@@ -660,9 +660,10 @@ A lumped netlist for every bench, not landed
    contacts, and on the LO phases each gate's drawn delay divided by its gate capacitance. The
    fingers of a switch stay on one node and merge as before, so it has the capacitance-only
    netlist's 505 devices and 313 arms. At tt with Rx unchanged its code map read a full scale of
-   0.954 / 0.946 A_FR and a rotation of 1.070 / 0.965 degrees on the default solver, and 0.956 /
-   0.947 A_FR and 1.265 / 0.844 degrees on KLU, where it cost 21.4 CPU-minutes, about 12% over the
-   capacitance-only netlist. With every bench on it and Rx cut from 92 to 77.5 ohm (l = 5.21 to
+   0.954 / 0.946 A_FR and a rotation of 1.070 / 0.965 degrees on the default solver, where the
+   netlist that keeps every channel resistor read 0.955 / 0.950 A_FR and 1.066 / 0.515 degrees in
+   167 CPU-minutes (``doc/wiring.rst``), and 0.956 / 0.947 A_FR and 1.265 / 0.844 degrees on KLU,
+   where it cost 21.4 CPU-minutes, about 12% over the capacitance-only netlist. With every bench on it and Rx cut from 92 to 77.5 ohm (l = 5.21 to
    4.17 um), so that the sampling path keeps its 127 ohm with the drawn 15 ohm, ``signoff sim``
    gave code-map full scales of 1.022, 1.061 and 0.972 A_FR, rotations of 0.16, 1.29 and 1.25
    degrees and largest steps of 3.42, 3.77 and 3.23% (tt, ss_cold, ff_hot), inside the plan's

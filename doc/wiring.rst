@@ -255,6 +255,55 @@ found; running the RC netlist with one class of resistors at a time would tell. 
 ``signoff/pending`` (``codemap_rc_final``). The RC run cost 5.8 times the CPU time of the
 capacitance-only one (178 against 31 CPU-minutes), so the benches keep the capacitance-only netlist.
 
+Seventh cut: the same drawing on the current reference windows (commit 47e9d78, a scratch copy
+without the KLU line, ``signoff sim`` with ``-D canceller_netlist``, three ngspice runs at a time,
+several runs sharing the machine). All three runs are on the default solver at its default
+tolerance, at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Capacitance only
+     - Every channel resistor kept
+     - Lumped (``make lump``)
+   * - Rotation, I axis (deg)
+     - 1.452
+     - 1.066
+     - 1.070
+   * - Rotation, Q axis (deg)
+     - 1.306
+     - 0.515
+     - 0.965
+   * - Full scale, I axis (A_FR)
+     - 1.009
+     - 0.955
+     - 0.954
+   * - Full scale, Q axis (A_FR)
+     - 1.001
+     - 0.950
+     - 0.946
+   * - Largest step (%)
+     - 3.38
+     - 3.21
+     - 3.33
+   * - Smallest step (%)
+     - 2.65
+     - 2.67
+     - 2.22
+   * - CPU time (min)
+     - 21.6
+     - 167.1
+     - 27.3
+
+Against the run that keeps every channel resistor, the capacitance-only netlist reads a full
+scale 0.051 to 0.054 A_FR high and a rotation 0.39 and 0.79 degree high, and the lumped netlist
+agrees within 0.004 A_FR and 0.004 degree on I and 0.45 degree on Q. At this tolerance the
+rotation carries about 0.4 degree of time-step error (``doc/failures.rst``, seventh cut), so the
+Q axis's difference is not resolved. With the reference windows of 40eb284 the capacitance-only
+run read 2.3 degrees more than the RC run (above); whether the sixth cut's settled windows or the
+time-step error took most of that difference away was not separated.
+
 The runs below are of the first drawing.
 
 Both runs below simulate the drawing of commit 9cd258f, which ``layout/canceller.py`` still draws

@@ -107,15 +107,17 @@ in e195c9b:
 RC netlist that keeps the channel's resistors beside the capacitance-only run. On this drawing
 (40eb284) the RC run turned the canceller's vector by -2.47 (I) and -2.14 degrees (Q) and lowered
 its full scale by 0.053 and 0.072 A_FR against the capacitance-only run, outside the 0.3 degree and
-0.01 A_FR of agreement that the plan asks, although every wiring figure is inside its budget. Runs
+0.01 A_FR of agreement that the plan asks, although every wiring figure is inside its budget; on
+the bench's current reference windows (47e9d78, default solver) the capacitance-only run read 0.39
+(I) and 0.79 degree (Q) and 0.054 and 0.051 A_FR above the RC run. Runs
 with one net class's resistors at a time (`doc/failures.rst`, seventh cut) put the full scale's
 loss in the sampling path: about 15 ohm of the sampling switches' contacts, Cs's plate and the
 stacks lie between Rx and each Cs, where no budget class looks. The rotation figure itself carries
 about 0.4 degree of time-step error at the default tolerance (0.65 degree on KLU, 1.45 on the
 default solver and 0.97 with reltol = 2e-4 for the same netlist at tt), more than the 0.3 degree
 of the agreement. `make lump` writes a netlist with the channel's resistance lumped into one arm
-a switch, at about 12% more run time than the capacitance-only one, which reads the RC runs' full
-scale; with Rx cut to 77.5 ohm it would keep the full scale and meet the plan's rotation budget at
+a switch, at about 12% more run time than the capacitance-only one, which agrees with the RC run
+within 0.004 A_FR of full scale (and within 0.004 and 0.45 degree of rotation); with Rx cut to 77.5 ohm it would keep the full scale and meet the plan's rotation budget at
 every corner, but the closed loop's operating point fails on it, so the benches keep the
 capacitance-only netlist and the misses stand in `signoff/pending` (`codemap_rc_final`,
 `closed_loop_op`). The RC netlist that keeps every channel resistor costs 5.8 times the CPU time

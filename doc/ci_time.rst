@@ -354,3 +354,74 @@ from the deck to its last output.
 The benches sum to about 300 CPU-minutes, against the plan's aim of 240, so a 2-core machine would
 need about 150 minutes, over CI's 120. ``closed_loop`` and the 400 MHz ``rf`` run are over their
 budgets and stand in ``signoff/pending`` (``bench_cpu_budgets``).
+
+CI run of c370579
+-----------------
+
+``.ci/run`` on a clean clone of c370579 with an empty HOME passed in 42.4 minutes on the 8-core
+machine, 41.4 of them in the two sign-off runs, with nothing else simulating.
+``signoff/sicrx.toml`` ended SIGNOFF OPEN (19 of 26 items passed; the 7 open are issue 9's rows)
+and ``signoff/canceller.toml`` SIGNOFF PASS. The circuit and the drawing are those of 23fef79, and
+every figure of the sign-off's tables came out the same as in that run. As there, the command
+benches print their CPU time; for the decks the figure is the wall time from the deck to its last
+output.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Budget (CPU-minutes a corner)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ``closed_loop``, 1.91 us, two passes
+     - 30
+     - 38.5
+     - 37.4
+     - 38.8
+   * - ``codemap``, 998 ns in three runs
+     - 25
+     - 20.3
+     - 20.5
+     - 19.6
+   * - ``cancel``
+     - 15
+     - 15.6
+     - 15.2
+     - 15.8
+   * - ``rf``, 400 MHz LO
+     - 7
+     - 10.1
+     - 9.4
+     - 9.7
+   * - ``rf``, 100 MHz LO
+     - 7
+     - 5.1
+     - 4.8
+     - 4.8
+   * - ``startup``
+     - 12
+     - 6.6
+     - 5.8
+     - 6.4
+   * - ``canceller_map``
+     - 13
+     - 8.0
+     - 7.5
+     - 8.1
+   * - ``noise``
+     - 1
+     - 0.4
+     - 0.4
+     - 0.4
+   * - ``tia``
+     - 1
+     - 0.1
+     - 0.1
+     - 0.1
+
+The same benches took 3 to 10% more than in the run of 23fef79 on an idle machine, with the same
+netlists; ``cancel`` went over its 15 CPU-minutes at every corner (13.8 to 14.3 then). The benches
+sum to about 315 CPU-minutes against the aim of 240. ``closed_loop``, ``cancel`` and the 400 MHz
+``rf`` run are over their budgets (``bench_cpu_budgets`` in ``signoff/pending``). The lumped
+netlist of ``make lump`` would add about 12% to the whole-circuit benches (``doc/wiring.rst``).

@@ -18,9 +18,10 @@ from 1.62 to 1.98 V at -20 to 85 C with the LO at 400 MHz.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 23fef79 with an empty
-HOME (2026-12-21, on this 8-core machine, with three low-priority RC runs of `make codemap-rc`
-beside it). It passed in 40.4 minutes: `signoff/sicrx.toml` ended SIGNOFF OPEN, because the rows
+Every figure below comes from one run of `.ci/run` on a clean clone of commit c370579 with an empty
+HOME (2026-12-21, on this 8-core machine with nothing else simulating); an earlier run of 23fef79,
+whose circuit and drawing are the same, gave every figure alike. It passed in 42.4 minutes:
+`signoff/sicrx.toml` ended SIGNOFF OPEN, because the rows
 that are not built yet stand in `signoff/pending`, and `signoff/canceller.toml` ended SIGNOFF
 PASS. The whole-circuit and canceller benches simulate the drawn canceller's reduced capacitance
 extraction with every other block as a schematic; the TIA and comparator benches use schematics

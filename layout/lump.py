@@ -52,11 +52,7 @@ def terminal_groups(netlist, net):
 
 
 def gate_capacitance(netlist, nodes):
-    total = 0.0
-    for (drain, gate, source, bulk), params in netlist.mos:
-        if gate in nodes:
-            total += wiring.GATE_F_PER_UM * params["w"] * params.get("l", wiring.GATE_LENGTH) / wiring.GATE_LENGTH
-    return total
+    return sum(wiring.gate_farad(params) for (drain, gate, source, bulk), params in netlist.mos if gate in nodes)
 
 
 def root_of(netlist, net, groups):
@@ -107,7 +103,6 @@ def lump(lines, nets):
                 arm_lines.append(f"Rarm_{net}_{number} {net} {node} {ohm:.6g}")
             for member in groups[key]:
                 node_of[member] = node
-    kept = set()
     out = []
     for line in reducer.joined(lines):
         fields = line.split()
@@ -120,7 +115,6 @@ def lump(lines, nets):
         for place in reducer.terminals(fields):
             node = fields[place]
             fields[place] = node_of.get(node, wiring.net_of(node))
-            kept.add(fields[place])
         if kind == "C" and fields[1] == fields[2]:
             continue
         out.append(" ".join(fields))

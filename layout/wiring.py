@@ -189,6 +189,11 @@ def resistances(netlist, net, source, targets):
     return result
 
 
+def gate_farad(params):
+    """Gate capacitance of one transistor finger, scaled from the 0.15 um switch."""
+    return GATE_F_PER_UM * params["w"] * params.get("l", GATE_LENGTH) / GATE_LENGTH
+
+
 def delays(netlist, net, source, targets):
     """Delay from the source node's half-supply crossing to each target's, in seconds, for a
     RAMP driven through SOURCE_OHM, with every capacitor that touches the net taken to ground
@@ -205,8 +210,7 @@ def delays(netlist, net, source, targets):
             capacitance[index[node], index[node]] += farad
     for (drain, gate, source_node, bulk), params in netlist.mos:
         if gate in index:
-            length = params.get("l", GATE_LENGTH)
-            capacitance[index[gate], index[gate]] += GATE_F_PER_UM * params["w"] * length / GATE_LENGTH
+            capacitance[index[gate], index[gate]] += gate_farad(params)
     for node in [source] + list(targets):
         if node not in index:
             raise WiringError(f"node {node} is not on net {net}")

@@ -421,14 +421,16 @@ so its crossed levels are again mostly the target's. The mismatch spread of vref
 Operating points in a latched state
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Two runs started from a point other than the working one. For the whole circuit such points were
-later traced to ngspice's bypass during its last-resort gmin stepping (``doc/failures.rst``, sixth
-cut); the vref loop has a single solution.
+Two runs started from a point other than the working one, and at ss_cold_plow the whole circuit
+also reaches a latched state from a slow supply ramp (below), so the circuit has more than one
+stable state there.
 
 ``cancel`` at ff_cold_phigh began its fit run with vref at 0.038 V and the I outputs' common mode
 at 1.515 V, although the deck sets a nodeset of 0.45 V on vref. The transient left that state
 within about 100 ns and settled near 0.51 V (0.512 V at 536 ns), so the check at time zero failed
-on the latched point. ``rf`` at the same corner began in the working state at 0.511 V. On E (make
+on that point. Whole-circuit operating points with vref near 0.03 V were later traced to ngspice's
+bypass during its last-resort gmin stepping (``doc/failures.rst``, sixth cut); they are not states
+of the circuit. ``rf`` at the same corner began in the working state at 0.511 V. On E (make
 crossed/cancel/ff_cold_phigh) the fit run's operating point with the default solver was right
 (vref 0.515 V), but its KLU transient, which takes that point as nodesets, stopped at its initial
 time point (timestep too small at ``vhalf``), and the run printed nothing.
@@ -444,6 +446,71 @@ no nodeset on vref.
 On D the same run held the open-loop copy at 0.777 V and the Q outputs' common mode at 1.575 V as
 means over the transient's last microsecond, with the closed copy at 0.381 V, and it printed no
 figure either. On E it held 0.777 V and 1.575 V, with the closed copy at 0.378 V.
+
+The whole circuit reaches the same latched state at ss_cold_plow from a slow supply ramp. These
+runs are a scratch copy of commit 32c25d1 in which only the ``startup`` deck was changed: the supply
+ramps from 0 to its corner value in 100 us and then holds to 120 us, clk2x is held at 0 V, rst_n is
+held low, and the 20 uA reference rises with the supply (0 to 20 uA over the ramp); the ports are
+terminated as in the benches, and the canceller is the drawn one's reduced extraction (``signoff
+sim corners/crossed.toml startup``, 2026-12-21). The corners other than ss_cold_plow and ss_cold
+change one of its process, supply and temperature and keep the low resistors and capacitors; they
+were given to ``signoff sim`` in a scratch corner file. The figures are the means from 110 to
+120 us, and for the 10 ns ramp, run to 3 us, from 2 to 3 us:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Ramp
+     - vref (V)
+     - Common mode of out_i and of out_q (V)
+     - State
+   * - ss_cold_plow (ss, 1.62 V, -20 C, low)
+     - 100 us, clock stopped
+     - 0.759
+     - 1.577, 1.577
+     - latched
+   * - ss_cold_plow
+     - 10 ns, clock stopped
+     - 0.378
+     - 0.767, 0.767
+     - working
+   * - ss_cold (ss, 1.62 V, -20 C, high)
+     - 100 us, clock stopped
+     - 0.432
+     - 0.771, 0.771
+     - working
+   * - tt, 1.62 V, -20 C, low
+     - 100 us, clock stopped
+     - 0.386
+     - 0.756, 0.756
+     - working
+   * - ff, 1.62 V, -20 C, low
+     - 100 us, clock stopped
+     - 0.395
+     - 0.746, 0.746
+     - working
+   * - ss, 1.98 V, -20 C, low
+     - 100 us, clock stopped
+     - 0.435
+     - 0.911, 0.911
+     - working
+   * - ss, 1.62 V, 85 C, low
+     - 100 us, clock stopped
+     - 0.392
+     - 0.745, 0.745
+     - working
+
+In the latched run each of the four TIA outputs sits at 1.577 V, 43 mV under the supply, and vref
+at 0.759 V, near the state in which the ``tia`` bench holds its open copy (0.777 V and 1.575 V on
+E); from 102 to 120 us vref stays within 0.759 +- 0.001 V and the outputs within 0.1 mV.
+``startup`` itself, with its 20 ns ramp and the LO running from 25 ns, ends in the working
+state at ss_cold_plow (vref 0.378 V on E, in the table under Failures). "Working" in the table
+means vref at its target and the outputs' common mode inside the benches' 0.60 to 1.00 V window;
+the target itself lies under the 0.40 to 0.50 V window of vref at most of these crossings, as "vref
+outside its window" above explains. Which loop lets the slow ramp into the latched state was not
+traced, and the circuit has no fix for it yet (``crossed_tia_latch`` in ``signoff/pending``); the
+specification names no row at this crossing.
 
 Figures
 -------

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design by reading the requirements and the plan and working cases by
 hand. Eleven distinct findings came back, and a second reading of the plan added two more cases
 (R1 and R2 below). A review of the first landed circuit and a third reading of the revised plan
-added rows 12 to 23, and a review of the drawn canceller with an RC extraction rows 24 to 27. This
+added rows 12 to 23, a review of the drawn canceller with an RC extraction rows 24 to 27, and a
+reading of the documents row 28. This
 table keeps the result. "Covered by" names the bench or test that shows the
 fix; where that bench is not built yet, the row says so and the item stands in ``signoff/pending``.
 
@@ -239,3 +240,9 @@ fix; where that bench is not built yet, the row says so and the item stands in `
        minutes a corner against 76 to 79 on the default solver
      - ``doc/ci_time.rst`` (KLU against Sparse at tt, and each bench's CPU time in the final CI
        run)
+   * - 28
+     - The documents named no replica drive and denied a latch that a slow supply ramp reaches at
+       ss_cold_plow
+     - minor, documents
+     - README states the drive; the latch is recorded and listed (``crossed_tia_latch``)
+     - scratch codemap and startup runs on 32c25d1 (README, ``doc/crossed_corners.rst``)

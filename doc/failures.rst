@@ -690,3 +690,17 @@ The closed loop's operating point on the lumped netlist
    node as a nodeset); that is the fix still to make before the benches move to the lumped
    netlist (``closed_loop_op`` in ``signoff/pending``). The benches keep the capacitance-only
    netlist and Rx its 92 ohm.
+
+After the seventh cut
+---------------------
+
+Latch from a slow supply ramp at ss_cold_plow
+   The documents said that the whole circuit does not latch at ss, 1.62 V, -20 C with low resistors
+   and capacitors. From a 100 us supply ramp with clk2x stopped and rst_n low it does: vref
+   0.759 V and all four TIA outputs 1.577 V, near the state in which the ``tia`` bench holds its
+   open copy of vref (scratch copy of the ``startup`` deck on 32c25d1, extracted canceller,
+   ``doc/crossed_corners.rst``). The ``startup`` bench's 20 ns ramp with the LO running, a 10 ns
+   ramp with the clock stopped, and the 100 us ramp at ss_cold and at the neighbouring crossings
+   reach the working state. The cause was not traced, so there is no fix yet; the specification
+   names no row at this crossing, and the state stands in ``signoff/pending``
+   (``crossed_tia_latch``).

@@ -5,7 +5,12 @@ mixer feeds two transimpedance amplifiers directly, and a charge-sampling vector
 canceller) injects a scaled and rotated copy of the transmitter's own leak into the same summing
 nodes, with the opposite sign. At every power-up a successive-approximation FSM sets the
 canceller's I code and then its Q code so that the DC at each comparator is nulled. The IP runs
-from 1.62 to 1.98 V at -20 to 85 C with the LO at 400 MHz.
+from 1.62 to 1.98 V at -20 to 85 C with the LO at 400 MHz, and its replica port `tx` must be driven
+with a sine at f_LO of +6 dBm available from 50 ohm, terminated off chip on the source side of its
+100 pF coupling capacitor and peaking at the centre of `lo_tx`'s pulse. The canceller's full scale
+is in proportion to that level, so a weaker replica cannot reach the full range, and a square-wave
+replica left it under the plan's window and failed the I/Q rotation row at ff_hot (Replica drive,
+below).
 
 ```
  leak, 50 ohm --> rf --[rx_mixer: 4 LVT switches, Cbb, Rb divider]-----+--> vg_i+/- --[tia I]--> out_i+/- --[comparator]--> cmp_i --+
@@ -70,6 +75,27 @@ passes reached 27.0 dB at tt on the first drawing (`make closed-loop-phase15`, `
 
 Rows that are not met or not built yet are listed in `signoff/pending`, with the reason; CI prints
 that list.
+
+## Replica drive
+
+The radio must drive the replica port `tx` with a sine at f_LO of +6 dBm available from 50 ohm,
+AC-coupled through 100 pF, with its 50 ohm termination off chip on the source side of that capacitor
+(0.63 V peak at the port), and peaking at the centre of `lo_tx`'s pulse; every bench drives it so.
+The canceller's charge follows the replica's mean over each 25% sampling window, so its full scale
+is in proportion to the replica's level: with that sine it was 1.006, 1.025 and 0.968 A_FR (tt,
+ss_cold, ff_hot; the CI run of c370579 above). A replica at the leak's own full-range level of
+-10 dBm would give about 0.16 A_FR (1.006 A_FR scaled by the 16 dB, computed, not simulated), so
+that the SAR would saturate on any leak above about a sixth of the full range.
+
+A supply-swing square wave from 50 ohm, such as the transmitter's switching output, does not serve
+either: its mean over a window is its flat top, a quarter of the supply at the port (0.45 V at tt),
+against 0.57 V for the sine (0.9 of its 0.63 V peak). In scratch runs of `codemap` on a copy of
+32c25d1 whose replica source alone was changed to such a square (half the supply times the tanh of
+eight times the bench's carrier, 10 to 90% in about 110 ps, scaled by the bench's 10 dB like the
+sine; `signoff sim` at each corner, extracted canceller, 2026-12-21), the full scale fell to 0.785,
+0.713 and 0.845 A_FR (tt, ss_cold, ff_hot), under the plan's 0.95, and the I/Q rotation was 2.85,
+0.84 and 5.66 degrees, over the row's 3 degrees at ff_hot, where the sine gave 0.65, 2.08 and 0.41
+degrees in the CI run above.
 
 ## The drawn canceller
 
@@ -164,8 +190,15 @@ records every figure. In the recorded runs (schematics, commits 22f946d and e86c
 0.38 dB wherever the runs gave figures. The tia and startup runs of e35d001, whose vref_gen is the
 one in this tree, gave a TIA pole of at least 11.1 MHz and margins of at least 61.0 degrees. At
 three crossings vref leaves the benches' 0.40 to 0.50 V window (0.378, 0.508 and 0.515 V on
-e35d001), so rf, cancel and startup give no figures there, and the tia bench latches at one of
-them; these stand in `signoff/pending`. rf, cancel, noise and lo_gen were not rerun on this tree.
+e35d001), so rf, cancel and startup give no figures there. At one of them, ss at 1.62 V and -20 C
+with low resistors and capacitors, the circuit also has a latched state with vref near 0.76 V and
+the TIA outputs near the supply: the tia bench holds its open copy of vref in it, and the whole
+circuit reaches it from a 100 us supply ramp with clk2x stopped and rst_n low (vref 0.759 V,
+all four TIA outputs 1.577 V; a scratch copy of the startup deck on 32c25d1, extracted canceller).
+The startup bench's 20 ns ramp with the LO running, and a 10 ns ramp with the clock stopped, reach
+the working state there, and the 100 us ramp reaches it at ss_cold and at the four crossings run
+that differ from that one in process (tt, ff), supply (1.98 V) or temperature (85 C) alone. These
+stand in `signoff/pending`. rf, cancel, noise and lo_gen were not rerun on this tree.
 
 ## Use
 

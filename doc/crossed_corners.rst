@@ -453,8 +453,8 @@ ramps from 0 to its corner value in 100 us and then holds to 120 us, clk2x is he
 held low, and the 20 uA reference rises with the supply (0 to 20 uA over the ramp); the ports are
 terminated as in the benches, and the canceller is the drawn one's reduced extraction (``signoff
 sim corners/crossed.toml startup``, 2026-12-21). The corners other than ss_cold_plow and ss_cold
-change one of its process, supply and temperature and keep the low resistors and capacitors; they
-were given to ``signoff sim`` in a scratch corner file. The figures are the means from 110 to
+differ from ss_cold_plow in only one of process, supply or temperature, with its low resistors and
+capacitors; they were given to ``signoff sim`` in a scratch corner file. The figures are the means from 110 to
 120 us, and for the 10 ns ramp, run to 3 us, from 2 to 3 us:
 
 .. list-table::

@@ -83,13 +83,14 @@ AC-coupled through 100 pF, with its 50 ohm termination off chip on the source si
 (0.63 V peak at the port), and peaking at the centre of `lo_tx`'s pulse; every bench drives it so.
 The canceller's charge follows the replica's mean over each 25% sampling window, so its full scale
 is in proportion to the replica's level: with that sine it was 1.006, 1.025 and 0.968 A_FR (tt,
-ss_cold, ff_hot; the CI run of c370579 above). A replica at the leak's own full-range level of
+ss_cold, ff_hot; codemap in the CI run of c370579 above, extracted canceller). A replica at the leak's own full-range level of
 -10 dBm would give about 0.16 A_FR (1.006 A_FR scaled by the 16 dB, computed, not simulated), so
 that the SAR would saturate on any leak above about a sixth of the full range.
 
 A supply-swing square wave from 50 ohm, such as the transmitter's switching output, does not serve
 either: its mean over a window is its flat top, a quarter of the supply at the port (0.45 V at tt),
-against 0.57 V for the sine (0.9 of its 0.63 V peak). In scratch runs of `codemap` on a copy of
+against 0.57 V for the sine (0.9 of its 0.63 V peak; these three levels are computed, not
+simulated). In scratch runs of `codemap` on a copy of
 32c25d1 whose replica source alone was changed to such a square (half the supply times the tanh of
 eight times the bench's carrier, 10 to 90% in about 110 ps, scaled by the bench's 10 dB like the
 sine; `signoff sim` at each corner, extracted canceller, 2026-12-21), the full scale fell to 0.785,
